@@ -1,0 +1,75 @@
+* wake: wake-up time, bias start-up and the first pulse after READY
+
+.include benches/include/fixture.spice
+.include cells/peakhold.spice
+.include build/rtl/sequencer.spice
+
+.param tclk = 50n
+.param twake = 0.3u
+* READY edges of this stimulus: after wake, and after the CLEAR at tclear
+.param tready1 = 2.43u tready2 = 5.63u
+.param tclear = 4.5u
+* a pulse that peaks while reset is still closed, 0.5 us before READY
+.param early_amp = 0.8 early_tpk = 0.5u
+.param amp = 0.5 tpk = 1u
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddl vddl 0 {vddl}
+vbase vbase 0 1.3
+xibias ibias_src ibias_mirror
+vibias ibias_src ibias 0
+
+* LOGIC INPUTS, 1 ns edges through 200 Ohm
+vclk clk_src 0 pulse(0 {vddl} 25n 1n 1n {tclk/2 - 1n} {tclk})
+rclk clk_src clk 200
+vrstn rstn_src 0 pwl(0 0 200n 0 201n {vddl})
+rrstn rstn_src rst_n 200
+vwake wake_src 0 pwl(0 0 {twake} 0 {twake + 1n} {vddl})
+rwake wake_src wake 200
+vclear clear_src 0 pwl(0 0 {tclear} 0 {tclear + 1n} {vddl} {tclear + 500n} {vddl} {tclear + 501n} 0)
+rclear clear_src clear 200
+
+* SHAPED INPUT through 2 kOhm
+bpulse in_src 0 v = 1.3 + early_amp * shaped(time, tready1 - 0.5u - early_tpk, early_tpk)
++ + amp * shaped(time, tready1, tpk) + amp * shaped(time, tready2, tpk)
+rin in_src in 2k
+
+* MACRO AND LOADS
+xdut vdda vddl 0 ibias vbase in out clk rst_n wake clear ready peakhold
+xadc out 0 adc_load
+cready ready 0 5f
+
+.control
+set num_threads=1
+save v(wake) v(ready) v(in) v(xdut.xanalog.hold) v(xdut.xanalog.xcore.vbn) v(out)
+tran 2n 7.7u 0 2n
+
+* wake-up
+meas tran t_wake when v(wake) = 0.6 rise=1
+meas tran t_ready when v(ready) = 0.6 rise=1
+meas tran t_ready2 when v(ready) = 0.6 rise=2
+let ready_us = (t_ready - t_wake) * 1e6
+
+* bias settled: vbn within 0.3 mV of its final value, about 1% of the unit current
+meas tran vbn_final find v(xdut.xanalog.xcore.vbn) at=7.6u
+let vbn_low = vbn_final - 0.3m
+meas tran t_bias when v(xdut.xanalog.xcore.vbn) = $&vbn_low cross=last
+let bias_margin_us = (t_ready - t_bias) * 1e6
+
+* first pulse after READY, and the same pulse after a CLEAR and READY sequence
+meas tran peak1 max v(in) from=2.93u to=4.4u
+meas tran held1 find v(xdut.xanalog.hold) at=4.4u
+meas tran held2 find v(xdut.xanalog.hold) at=7.6u
+let against_reference = abs(held1 - held2) * 1000
+let against_peak = abs(held1 - peak1) * 1000
+
+echo "ready_us = $&ready_us"
+echo "bias_margin_us = $&bias_margin_us"
+echo "first_pulse_error_mv = $&against_reference"
+echo "first_pulse_error_mv = $&against_peak"
+echo "READY edges (s): $&t_ready $&t_ready2"
+wrdata wake_waves.txt v(in) v(xdut.xanalog.hold) v(out) v(ready)
+.endc
+
+.end

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design work against the specification, by working concrete cases
+through it (headroom, range, stability and start-up at the worst corner, the logic's sequences,
+CI time). The table keeps each fault that held for the plan, its fix and the test or run of this
+project that covers it. A run that does not exist yet is named as pending; it is also on
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - DR1
+     - With a 1:2 rectifier the diode carries half of a 0.1 uA charging current, and the pair's
+       overlap puts 29 to 42 fF on x. Phase margin falls to 37 to 43 deg at slow and fast.
+     - major
+     - Rectifier 1:1 and an 8 uA tail, so the diode carries the whole charging current. C_x is
+       held under 35 fF and printed by the loop bench. No cascode, since the OTA has five
+       transistors.
+     - loop bench (pm_deg at 0.1 and 4 uA, c_x_ff) at every corner at -40, 27 and 85 C; the
+       extracted core is pending
+   * - DR2
+     - The rectifier output's off current flows into hold while armed and the loop can only
+       source, so hold creeps up by tens of mV within milliseconds.
+     - major
+     - Leakage bleed: an off replica of the rectifier output, mirrored out of hold, so the net
+       leakage flows out in every state. Rectifier output L of at least 2 um.
+     - droop bench (armed_drift_uv_per_us at 85 C, signed droop of a 50 mV and a 1 V capture)
+   * - DR3
+     - A macro that captures nothing read as a perfect first pulse, since two failed captures
+       agree.
+     - major
+     - capture_error_mv is a magnitude for each pulse. first_pulse_error_mv is printed against a
+       reference capture after CLEAR and against its own input peak.
+     - planted fault rst_shifter_weak (tests/faults), which must fail the function row
+   * - DR4
+     - The follower's body effect gives 2.8 to 3.8 mV of INL, and its bias point multiplies the
+       sink's mismatch by the ratio of gm/ID.
+     - major
+     - Follower in an isolbox with its bulk on its source, gm/ID equal to the sink's, W*L of at
+       least 40 um2. Bias diode unit of at least 60 um2. The bench's IBIAS mirror has mm_ok=0.
+     - linearity bench (inl_mv, inl_hold_mv) and offset bench (30 seeds a corner)
+   * - DR5
+     - With fb and hold joined only in a SPICE parent, the drawn path would be open-loop while
+       LVS passed.
+     - major
+     - The cell analog holds the fb strap and is drawn in the same step as core.
+     - pending: layout of core and analog, LVS of analog, function on its extract
+   * - DR6
+     - With VDDL absent and VDDA present, the shifter latches power up by mismatch and sleep can
+       come up low, turning on 16 uA of bias.
+     - major
+     - A VDDA-domain power-on default in each shifter forces sleep = 1 and rst = 1 while VDDL is
+       absent, with at most 10 nA of static current at 85 C.
+     - powerup bench (VDDA ramped in 1 us and 100 us with VDDL at 0)
+   * - DR7
+     - The raw capture error at hold had no budget. Pair DIBL, load CLM and the charge left on x
+       sum to +2.3 to +6.2 mV on a 50 mV pulse.
+     - major
+     - Budget line added, pair L of 1.5 to 2 um, no cascode.
+     - function bench, which also prints the x voltage at the end of charging for each pulse
+   * - DR8
+     - A bias diode sized for the sink's offset share puts 3 to 5 pF on vbn, which settles 1.5 to
+       2.3 us after WAKE at slow.
+     - minor
+     - IBIAS 4 uA in repeated units (diode 1, tail 2, sink 2) with vbn under 1.5 pF.
+     - wake bench (bias_margin_us) at every corner
+   * - DR9
+     - In sleep the follower still charges the ADC's 2 pF in subthreshold, so an early reading
+       of the sleep current exceeds 100 nA.
+     - minor
+     - The sleep figure is averaged from 50 us after sleep is entered.
+     - sleep bench
+   * - DR10
+     - HV gates see up to 3.6 V at the fast corner, above the 3.3 V rating at 27 C.
+     - minor
+     - No change. The kit's own sg13g2_io library runs the same devices from a 3.6 V supply at
+       its fast corner, and no node goes beyond the rails.
+     - the fast-corner runs of every bench
+   * - DR11
+     - A CLEAR held longer than the CLEAR state re-entered CLEAR after one READY cycle.
+     - minor
+     - CLEAR acts on its synchronised rising edge.
+     - pending: logic bench case with CLEAR held for 100 cycles
