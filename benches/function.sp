@@ -4,6 +4,13 @@
 .include cells/peakhold.spice
 .include build/rtl/sequencer.spice
 
+* Newton iterations stalled on some clock edges (timestep too small on clk) with the default
+* 1 pA device current tolerance, and the operating point failed at ss and -40 C. These two decks
+* loosen the current tolerance to 100 pA, skip the plain operating-point iteration and add 1000 TOhm
+* from every node to ground (2 fA on hold). A looser 1 uA tolerance ran through but let the
+* sequencer reach READY two cycles early, so it is not used.
+.option method=gear abstol=1e-10 noopiter rshunt=1e15
+
 .param tclk = 50n
 .param twake = 0.3u
 * READY rises near 2.43, 5.83 and 9.23 us; each pulse starts 0.17 us later
@@ -42,20 +49,23 @@ cready ready 0 5f
 
 .control
 set num_threads=1
-save v(vdda) v(in) v(out) v(ready) v(xdut.xanalog.hold) v(xdut.xanalog.xcore.x) i(vdda) i(vibias)
+save v(vdda) v(in) v(out) v(ready) v(xdut.xanalog.hold) v(xdut.xanalog.xcore.x) v(xdut.xanalog.xcore.xota.nl) i(vdda) i(vibias)
 tran 2n 11.5u 0 2n
 
 * capture 1: 50 mV
 meas tran peak1 max v(in) from=3.1u to=4.6u
 meas tran held1 find v(xdut.xanalog.hold) at=4.6u
+meas tran loadend1 find v(xdut.xanalog.xcore.xota.nl) at=3.6u
 meas tran xend1 find v(xdut.xanalog.xcore.x) at=3.6u
 * capture 2: 500 mV
 meas tran peak2 max v(in) from=6.5u to=8.0u
 meas tran held2 find v(xdut.xanalog.hold) at=8.0u
+meas tran loadend2 find v(xdut.xanalog.xcore.xota.nl) at=7.0u
 meas tran xend2 find v(xdut.xanalog.xcore.x) at=7.0u
 * capture 3: 1 V
 meas tran peak3 max v(in) from=9.9u to=11.4u
 meas tran held3 find v(xdut.xanalog.hold) at=11.4u
+meas tran loadend3 find v(xdut.xanalog.xcore.xota.nl) at=10.4u
 meas tran xend3 find v(xdut.xanalog.xcore.x) at=10.4u
 
 * supply and bias input, from the first READY to the end
@@ -72,6 +82,7 @@ echo "capture_error_mv = $&error2"
 echo "capture_error_mv = $&error3"
 echo "active_power_uw = $&power"
 echo "x node at the end of charging (V): $&xend1 $&xend2 $&xend3"
+echo "load diode node at the end of charging (V): $&loadend1 $&loadend2 $&loadend3"
 wrdata function_waves.txt v(in) v(xdut.xanalog.hold) v(out) v(ready)
 .endc
 

@@ -4,10 +4,17 @@
 .include cells/peakhold.spice
 .include build/rtl/sequencer.spice
 
+* Newton iterations stalled on some clock edges (timestep too small on clk) with the default
+* 1 pA device current tolerance, and the operating point failed at ss and -40 C. These two decks
+* loosen the current tolerance to 100 pA, skip the plain operating-point iteration and add 1000 TOhm
+* from every node to ground (2 fA on hold). A looser 1 uA tolerance ran through but let the
+* sequencer reach READY two cycles early, so it is not used.
+.option method=gear abstol=1e-10 noopiter rshunt=1e15
+
 .param tclk = 50n
 .param twake = 0.3u
 * READY edges of this stimulus: after wake, and after the CLEAR at tclear
-.param tready1 = 2.43u tready2 = 5.63u
+.param tready1 = 2.4258u tready2 = 5.6258u
 .param tclear = 4.5u
 * a pulse that peaks while reset is still closed, 0.5 us before READY
 .param early_amp = 0.8 early_tpk = 0.5u
@@ -51,10 +58,18 @@ meas tran t_ready when v(ready) = 0.6 rise=1
 meas tran t_ready2 when v(ready) = 0.6 rise=2
 let ready_us = (t_ready - t_wake) * 1e6
 
-* bias settled: vbn within 0.3 mV of its final value, about 1% of the unit current
-meas tran vbn_final find v(xdut.xanalog.xcore.vbn) at=7.6u
-let vbn_low = vbn_final - 0.3m
-meas tran t_bias when v(xdut.xanalog.xcore.vbn) = $&vbn_low cross=last
+* bias settled: vbn within 0.5 mV of its settled value, under 1% of the unit current at gm/ID 13
+* The settled value is taken in the quiet SETTLE state after the CLEAR.
+meas tran vbn_final avg v(xdut.xanalog.xcore.vbn) from=5.1u to=5.6u
+let vbn = v(xdut.xanalog.xcore.vbn)
+let outside = abs(vbn - vbn_final) gt 0.5m
+let before_ready = time lt t_ready
+let t_bias = vecmax(time * outside * before_ready)
+* still outside the band at READY: the settling time is the last excursion before the settled window
+meas tran vbn_ready find v(xdut.xanalog.xcore.vbn) at=$&t_ready
+if abs(vbn_ready - vbn_final) > 0.5m
+  let t_bias = vecmax(time * outside * (time lt 5.1u))
+end
 let bias_margin_us = (t_ready - t_bias) * 1e6
 
 * first pulse after READY, and the same pulse after a CLEAR and READY sequence

@@ -7,8 +7,12 @@
 * gm/ID 13 at L=3 (nmos typical): 0.2 uA/um, the sink's point, so sink mismatch maps 1:1 to out
 * W*L = 120 um2 for 0.64 mV of Vt sigma
 xmf vdda hold out out sg13_hv_nmos w=40u l=3u ng=2
-* isolation: 26 um x 14 um box around the two 20 um fingers
-xiso out vdda vss isolbox w=26u l=14u
+* ISOLATION
+* The p-well of the 26 um x 14 um isolbox is tied to out and its n-well to VDDA. The kit's isolbox
+* diode stopped every clocked whole-circuit transient (its series-resistance nodes carry no charge),
+* so the schematic carries the p-well junction as its capacitance from the kit's dincaparea values:
+* 0.97 fF/um2 over 284 um2 and 0.44 fF/um over 72 um, about 0.2 pF at 2 V of reverse bias.
+cw_isolbox out vdda 200f
 
 * SINK, two bias units
 * gm/ID 13 at L=3 (nmos typical): 0.2 uA/um, 4 uA each, Vdsat 0.15 V (0.13 V slow)

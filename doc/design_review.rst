@@ -38,7 +38,8 @@ signoff/pending.
      - major
      - capture_error_mv is a magnitude for each pulse. first_pulse_error_mv is printed against a
        reference capture after CLEAR and against its own input peak.
-     - planted fault rst_shifter_weak (tests/faults), which must fail the function row
+     - planted fault rst_shifter_weak (tests/faults), which must fail the function row; signoff
+       judges the catch once the function row runs at fast, so it is pending
    * - DR4
      - The follower's body effect gives 2.8 to 3.8 mV of INL, and its bias point multiplies the
        sink's mismatch by the ratio of gm/ID.
@@ -88,3 +89,45 @@ signoff/pending.
      - minor
      - CLEAR acts on its synchronised rising edge.
      - pending: logic bench case with CLEAR held for 100 cycles
+
+Second review
+-------------
+
+A second reading of the plan and the specification found three more cases. Each was checked with
+the shortest run that shows it, at the typical corner unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - SR1
+     - While armed at 85 C with IN at the baseline, a bleed of only twice the rectifier's off
+       current balances with x a few tens of mV below VDDA. The OTA load is then in triode and
+       hold settles above IN. With a 2:1 bleed at ff and 85 C, hold was 13 mV above IN after
+       1 ms and still rising, and about 24 mV after 20 ms, which would hide a 20 mV pulse.
+     - major
+     - The rectifier output is 1.5 um wide (3 pA off at ff and 85 C) and the bleed is an off
+       replica mirrored 1:5 out of hold, 24 times the output's off current at ff. Hold then
+       settles about 3.7 mV above IN at ff. A larger ratio breaks the droop limit at fast.
+     - late_pulse row (a 50 mV pulse 1 ms after reset opens, at 85 C, every corner); the armed
+       drift row of DR2 is still unmet and stays on signoff/pending
+   * - SR2
+     - With reset opened at the start of SETTLE, a 500 mV pulse with 0.5 us peaking that peaks
+       just after the opening is held, and a 300 mV pulse 1 us after READY read 193 mV high.
+     - major
+     - Reset stays closed through SETTLE and opens on the clock edge that raises READY. The same
+       run then reads the 300 mV pulse within 0.24 mV.
+     - wake bench, whose input carries an 800 mV pulse that peaks 0.5 us before READY
+   * - SR3
+     - A controller that raises CLEAR and checks READY one cycle later still sees the old READY,
+       since the request sits in the synchroniser for two cycles, and may open its next window
+       before the macro clears.
+     - minor
+     - Handshake defined: CLEAR is raised while READY is high and kept high until READY falls,
+       then the user waits for READY to rise. READY falls on the edge that enters CLEAR.
+     - README port description; the logic bench case is pending with the logic bench

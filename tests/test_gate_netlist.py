@@ -44,6 +44,13 @@ def test_known_netlist_follows_kit_pin_order(module, cells):
         "x1 next_0_ a vddl vddl vss sg13g2_nand2b_1",
         "x2 q clk next_0_ rst_n vddl vss sg13g2_dfrbpq_1",
         "x3 y q vddl vss sg13g2_inv_1",
+        "* wire loads: about 5 um of Metal1 and Metal2 for each pin on a net, at 0.1 fF/um",
+        "cw_a a vss 0.5f",
+        "cw_clk clk vss 0.5f",
+        "cw_next_0_ next_0_ vss 1f",
+        "cw_q q vss 1f",
+        "cw_rst_n rst_n vss 0.5f",
+        "cw_y y vss 0.5f",
         ".ends",
     ]
     assert (count, transistors) == (3, 10)

@@ -16,6 +16,9 @@ class NetlistError(Exception):
     pass
 
 
+WIRE_FF_PER_PIN = 0.5
+
+
 def read_cells(path):
     """Pin order and transistor count of every .subckt in a SPICE library."""
     text = Path(path).read_text()
@@ -132,6 +135,7 @@ def convert(module, cells, top, ports, power, ground):
 
     instances = []
     driven = set()
+    pins_on = {}
     transistors = 0
     for index, (name, cell) in enumerate(sorted(module["cells"].items()), start=1):
         kind = cell.get("type")
@@ -158,6 +162,7 @@ def convert(module, cells, top, ports, power, ground):
             if direction not in ("input", "output"):
                 raise NetlistError(f"{name} ({kind}): pin {pin} has no direction")
             nodes.append(net(bits[0], pin, direction, name))
+            pins_on[nodes[-1]] = pins_on.get(nodes[-1], 0) + 1
             if direction == "output":
                 if bits[0] in driven:
                     raise NetlistError(f"{name} ({kind}): net {names[bits[0]]} has two drivers")
@@ -172,6 +177,11 @@ def convert(module, cells, top, ports, power, ground):
 
     lines = [f".subckt {top} {power} {ground} {' '.join(ports)}"]
     lines += instances
+    lines.append("* wire loads: about 5 um of Metal1 and Metal2 for each pin on a net, at 0.1 fF/um")
+    for node in sorted(pins_on):
+        if node in (power, ground):
+            continue
+        lines.append(f"cw_{node} {node} {ground} {WIRE_FF_PER_PIN * pins_on[node]:g}f")
     lines.append(".ends")
     return "\n".join(lines) + "\n", len(instances), transistors
 

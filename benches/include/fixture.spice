@@ -11,6 +11,8 @@ vref vref 0 3.3
 iref dref 0 4u
 xmref dref dref vref vref sg13_hv_pmos w=20u l=4u mm_ok=0
 xmout iout dref vref vref sg13_hv_pmos w=20u l=4u mm_ok=0
+* reference line to the macro, about 1 mm of Metal2
+cline iout 0 100f
 .ends
 
 * channel ADC input: 2 pF of cap_cmim (36.5 um square)

@@ -38,3 +38,36 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
 - **OUT range.** The follower's Vgs at the sink's gm/ID is 0.67 V at typical, so OUT spans 0.63 to
   1.63 V rather than the 0.4 to 1.4 V first planned. The sink keeps ample headroom (Vdsat 0.13 V at
   slow).
+
+## Whole-circuit simulation
+
+- **Gate netlist without wire loads.** The first sequencer netlist had no capacitance on its nets
+  beyond gates and junctions. The netlist writer now adds 0.5 fF for each pin on a net (about 5 um
+  of Metal1 and Metal2 at 0.1 fF/um), so clk carries 8 fF.
+- **Timestep too small on clk.** With the default 1 pA device current tolerance, the whole-circuit
+  decks stopped in mid clock edge, under gear and trapezoidal integration alike, at a time that
+  moved with every change of stimulus or step limit. The sequencer alone with wire loads ran
+  through at all three corners with a 100 pA tolerance. The function and wake decks use
+  abstol=1e-10.
+- **A 1 uA current tolerance simulates the wrong logic.** It let every run through, but READY rose
+  two cycles early at typical and five at fast, against 42 cycles in Icarus on the same gate
+  netlist. It was dropped. READY now rises 42.5 cycles after WAKE, as in the zero-delay simulation.
+- **Operating point at ss and -40 C.** The first Newton step gave NaN on every node. The two
+  whole-circuit decks skip the plain operating-point iteration (noopiter) and add 10 TOhm from every
+  node to ground (rshunt=1e13), 0.2 pA on hold against a bleed of 4 to 73 pA.
+- **The kit's isolbox diode stops the clocked transient.** With the follower's isolbox instance in
+  place, the function deck stopped at 0.63 us at typical under every option set tried. Removing only
+  the p-well diodes whose series resistance ends on a node without capacitance let it run through.
+  The follower now carries the p-well junction as an estimated 200 fF from OUT to VDDA, taken from
+  the kit's area and sidewall capacitance. The junction's reverse leakage (well under 1 nA) is not
+  in the schematic, so the sleep current leaves it out until the extracted isolbox returns.
+- **Function run time.** One function run (11.5 us with the 20 MHz clock) takes about 4 to 9
+  minutes of one core, depending on the corner. Almost all of it is the PSP evaluation of the 796
+  standard-cell transistors, about 60 s for each microsecond while the clock runs.
+- **Fast corner of the whole-circuit decks.** At ff, 3.6 V and 85 C the function and wake decks
+  still stop with timestep too small on clk under every option set tried, at a time that moves
+  with each change. One run without the 1000 TOhm shunts went through (capture errors 1.22, 0.24
+  and 0.25 mV) and the next stopped. The rows stay on signoff/pending for that corner.
+- **Operating points by transient fallback.** signoff notes that the linearity and offset benches
+  reach their operating point only through ngspice's transient fallback. Their figures agree with
+  the other benches, but the shifter latches may start unsettled there.
