@@ -6,10 +6,10 @@
 
 * Newton iterations stalled on some clock edges (timestep too small on clk) with the default
 * 1 pA device current tolerance, and the operating point failed at ss and -40 C. These two decks
-* loosen the current tolerance to 100 pA, skip the plain operating-point iteration and add 1000 TOhm
-* from every node to ground (2 fA on hold). A looser 1 uA tolerance ran through but let the
+* loosen the current tolerance to 100 pA, skip the plain operating-point iteration and add 10 TOhm
+* from every node to ground (0.2 pA on hold). A looser 1 uA tolerance ran through but let the
 * sequencer reach READY two cycles early, so it is not used.
-.option method=gear abstol=1e-10 noopiter rshunt=1e15
+.option method=gear abstol=1e-10 noopiter rshunt=1e13
 
 .param tclk = 50n
 .param twake = 0.3u

@@ -24,6 +24,8 @@ state, as section III.A of the same paper demands.
                                  +--> READY
 ```
 
+![IN, hold, OUT and READY in the function bench at the typical corner (schematic)](doc/function_typical.png)
+
 ## Results
 
 Schematic level, with junction areas and estimated wire loads. Nothing is drawn or extracted yet,
@@ -32,11 +34,11 @@ only. Each figure names the run that made it.
 
 | Figure | Limit | typical | slow | fast | Run |
 |---|---|---|---|---|---|
-| capture error, 50 mV / 500 mV / 1 V, 1 us peaking | at most 5 mV | 1.01 / 0.27 / 0.41 | 0.82 / 0.37 / 0.72 | FAST_FUNCTION | function, whole circuit with the sequencer as transistors |
+| capture error, 50 mV / 500 mV / 1 V, 1 us peaking | at most 5 mV | 1.01 / 0.27 / 0.41 | 0.82 / 0.37 / 0.64 | not measured | function, whole circuit with the sequencer as transistors |
 | active power | at most 200 uW | 69.6 | | | function |
-| wake-up, WAKE to READY | at most 3 us | 2.13 | 2.13 | FAST_READY | wake, whole circuit |
-| bias settled before READY | at least 0 us | 0.63 | 0.65 | FAST_BIAS | wake |
-| first pulse after READY, against a reference / its own peak | at most 5 mV | 0.84 / 0.27 | 0.85 / 0.36 | FAST_FIRST | wake, with an 800 mV pulse peaking 0.5 us before READY |
+| wake-up, WAKE to READY | at most 3 us | 2.13 | 2.13 | not measured | wake, whole circuit |
+| bias settled before READY | at least 0 us | 0.63 | 0.65 | not measured | wake |
+| first pulse after READY, against a reference / its own peak | at most 5 mV | 0.84 / 0.27 | 0.85 / 0.36 | not measured | wake, with an 800 mV pulse peaking 0.5 us before READY |
 | INL at OUT, referred to the input | at most 5 mV | 0.58 | 0.53 | 0.69 | linearity |
 | 20 mV pulse from the best-fit line (stretch) | at most 2 mV | 0.93 | 0.87 | 1.09 | linearity |
 | 0.5 us against 1 us peaking, worst of -40, 27, 85 C | at most 5 mV | 0.81 | 1.84 | 0.22 | peaking |
@@ -50,8 +52,9 @@ only. Each figure names the run that made it.
 | 50 mV pulse 1 ms after reset opens, 85 C | at most 5 mV | 1.25 | 1.28 | 1.08 | droop (SR1) |
 | armed drift of hold at 85 C | at most 0 uV/us | +2.45 | +2.29 | +0.002 | droop (DR2), not met |
 
-Runs: `signoff sim signoff/peakhold.toml BENCH --corner C` and `signoff run signoff/peakhold.toml`
-on this tree. Offset and the DR4 share are 30 fixed seeds a corner. What is not met or not built
+Every figure comes from one `signoff run signoff/peakhold.toml` on this tree (schematic). At the
+fast corner ngspice stops the two whole-circuit decks with timestep too small in mid clock edge, so
+their rows are not measured there and stand on signoff/pending with the reason. Offset is the sigma of 30 fixed seeds a corner. What is not met or not built
 yet is listed in signoff/pending, which CI prints.
 
 ## Quick start

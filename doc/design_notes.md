@@ -61,13 +61,18 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
   The follower now carries the p-well junction as an estimated 200 fF from OUT to VDDA, taken from
   the kit's area and sidewall capacitance. The junction's reverse leakage (well under 1 nA) is not
   in the schematic, so the sleep current leaves it out until the extracted isolbox returns.
-- **Function run time.** One function run (11.5 us with the 20 MHz clock) takes about 4 to 9
-  minutes of one core, depending on the corner. Almost all of it is the PSP evaluation of the 796
-  standard-cell transistors, about 60 s for each microsecond while the clock runs.
+- **Function run time.** One function run at the typical corner (11.5 us with the 20 MHz clock)
+  took 10 min 28 s of CPU and 11 min 18 s of wall time, with `signoff sim signoff/peakhold.toml
+  function --corner typical` while seven other simulations shared the machine. That deck differed
+  from the committed one only in its shunts (1000 TOhm). Almost all of the time is the PSP
+  evaluation of the 796 standard-cell transistors, about 60 s for each microsecond while the clock
+  runs. A whole `signoff run` of this configuration took 21.5 minutes on 8 cores.
 - **Fast corner of the whole-circuit decks.** At ff, 3.6 V and 85 C the function and wake decks
   still stop with timestep too small on clk under every option set tried, at a time that moves
   with each change. One run without the 1000 TOhm shunts went through (capture errors 1.22, 0.24
-  and 0.25 mV) and the next stopped. The rows stay on signoff/pending for that corner.
+  and 0.25 mV) and the next stopped. Shunts of 1000 TOhm, or a 1 ns step limit, made typical or
+  slow stop as well, so the decks keep 10 TOhm and the 2 ns limit, which run through at typical and
+  slow. The rows stay on signoff/pending for the fast corner.
 - **Operating points by transient fallback.** signoff notes that the linearity and offset benches
   reach their operating point only through ngspice's transient fallback. Their figures agree with
   the other benches, but the shifter latches may start unsettled there.
