@@ -1,17 +1,10 @@
 * wake: wake-up time, bias start-up and the first pulse after READY
 
 .include benches/include/fixture.spice
+.include benches/include/clock.spice
 .include cells/peakhold.spice
 .include build/rtl/sequencer.spice
 
-* Newton iterations stalled on some clock edges (timestep too small on clk) with the default
-* 1 pA device current tolerance, and the operating point failed at ss and -40 C. These two decks
-* loosen the current tolerance to 100 pA, skip the plain operating-point iteration and add 10 TOhm
-* from every node to ground (0.2 pA on hold). A looser 1 uA tolerance ran through but let the
-* sequencer reach READY two cycles early, so it is not used.
-.option method=gear abstol=1e-10 noopiter rshunt=1e13
-
-.param tclk = 50n
 .param twake = 0.3u
 * READY edges of this stimulus: after wake, and after the CLEAR at tclear
 .param tready1 = 2.4258u tready2 = 5.6258u
@@ -28,8 +21,6 @@ xibias ibias_src ibias_mirror
 vibias ibias_src ibias 0
 
 * LOGIC INPUTS, 1 ns edges through 200 Ohm
-vclk clk_src 0 pulse(0 {vddl} 25n 1n 1n {tclk/2 - 1n} {tclk})
-rclk clk_src clk 200
 vrstn rstn_src 0 pwl(0 0 200n 0 201n {vddl})
 rrstn rstn_src rst_n 200
 vwake wake_src 0 pwl(0 0 {twake} 0 {twake + 1n} {vddl})
@@ -42,6 +33,10 @@ bpulse in_src 0 v = 1.3 + early_amp * shaped(time, tready1 - 0.5u - early_tpk, e
 + + amp * shaped(time, tready1, tpk) + amp * shaped(time, tready2, tpk)
 rin in_src in 2k
 
+* time points on the measured input peaks
+vmark mark 0 pwl(0 0 {tready1 + tpk} 0 {tready1 + tpk + 1n} 1 {tready2 + tpk} 1 {tready2 + tpk + 1n} 0)
+rmark mark 0 1meg
+
 * MACRO AND LOADS
 xdut vdda vddl 0 ibias vbase in out clk rst_n wake clear ready peakhold
 xadc out 0 adc_load
@@ -50,7 +45,7 @@ cready ready 0 5f
 .control
 set num_threads=1
 save v(wake) v(ready) v(in) v(xdut.xanalog.hold) v(xdut.xanalog.xcore.vbn) v(out)
-tran 2n 7.7u 0 2n
+tran 2n 7.7u 0 10n
 
 * wake-up
 meas tran t_wake when v(wake) = 0.6 rise=1

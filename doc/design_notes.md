@@ -48,7 +48,7 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
   decks stopped in mid clock edge, under gear and trapezoidal integration alike, at a time that
   moved with every change of stimulus or step limit. The sequencer alone with wire loads ran
   through at all three corners with a 100 pA tolerance. The function and wake decks use
-  abstol=1e-10.
+  abstol=1e-10. The tolerance only moved the stop; its cause is below.
 - **A 1 uA current tolerance simulates the wrong logic.** It let every run through, but READY rose
   two cycles early at typical and five at fast, against 42 cycles in Icarus on the same gate
   netlist. It was dropped. READY now rises 42.5 cycles after WAKE, as in the zero-delay simulation.
@@ -61,18 +61,58 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
   The follower now carries the p-well junction as an estimated 200 fF from OUT to VDDA, taken from
   the kit's area and sidewall capacitance. The junction's reverse leakage (well under 1 nA) is not
   in the schematic, so the sleep current leaves it out until the extracted isolbox returns.
-- **Function run time.** One function run at the typical corner (11.5 us with the 20 MHz clock)
-  took 10 min 28 s of CPU and 11 min 18 s of wall time, with `signoff sim signoff/peakhold.toml
-  function --corner typical` while seven other simulations shared the machine. That deck differed
-  from the committed one only in its shunts (1000 TOhm). Almost all of the time is the PSP
-  evaluation of the 796 standard-cell transistors, about 60 s for each microsecond while the clock
-  runs. A whole `signoff run` of this configuration took 21.5 minutes on 8 cores.
-- **Fast corner of the whole-circuit decks.** At ff, 3.6 V and 85 C the function and wake decks
-  still stop with timestep too small on clk under every option set tried, at a time that moves
-  with each change. One run without the 1000 TOhm shunts went through (capture errors 1.22, 0.24
-  and 0.25 mV) and the next stopped. Shunts of 1000 TOhm, or a 1 ns step limit, made typical or
-  slow stop as well, so the decks keep 10 TOhm and the 2 ns limit, which run through at typical and
-  slow. The rows stay on signoff/pending for the fast corner.
-- **Operating points by transient fallback.** signoff notes that the linearity and offset benches
-  reach their operating point only through ngspice's transient fallback. Their figures agree with
-  the other benches, but the shifter latches may start unsettled there.
+- **Function run time.** Before: 9 min 56 s of CPU for one function run at the typical corner
+  (11.5 us with the 20 MHz clock, 21,682 time points), `signoff sim signoff/peakhold.toml
+  function --corner typical` on the deck of the first landing, with one other simulation on the
+  machine. Almost all of it is the PSP evaluation of the 796 standard-cell transistors at every
+  time point. Gating the clock of the state, count and output registers with the kit's
+  sg13g2_lgcp_1 in SLEEP and READY did not help: on a 5 us cut of the deck it added 70
+  transistors and 6% more time points, and took 13% longer, because the synchronisers and the
+  gate still switch on every edge. It was dropped. What served: the KLU solver (10% on the 5 us
+  cut), a 10 ns step limit with a time point forced on each input peak in place of the 2 ns limit
+  (7%), and a stimulus of 7.5 us that keeps every pulse, corner and transistor (the 500 mV pulse
+  follows the 50 mV one in the same READY window once that capture has been read, and one CLEAR
+  comes before the 1 V pulse). The stepped clock edges cost 8% of that. After: 5 min 14 s of CPU
+  for the same command and corner, run directly with ngspice on signoff's deck while six helper
+  processes shared the machine.
+- **Fast corner of the whole-circuit decks: cause.** At ff, 3.6 V and 85 C the function and wake
+  decks stopped with "timestep too small; trouble with node clk" in mid clock edge. We bisected
+  it on shorter decks, all at that corner, each run once:
+  1. The function deck cut to 2.2 us stopped at 1.8754 us, as in CI. With the core removed from
+     analog it stopped at 1.20 us, and the sequencer alone with its wire loads at 1.075 us, so the
+     analog path plays no part.
+  2. The sequencer alone, one change at a time: the default 1 pA current tolerance, 27 C, or VDDL
+     at 1.2 V ran through 2.2 us; tt models at 85 C and trapezoidal integration stopped; without
+     the shunts the operating point failed.
+  3. One sg13g2_dfrbpq_1 toggling through an sg13g2_inv_1 stopped at 4.15 us. It stopped as well
+     with the default current tolerance, without shunts, with trapezoidal integration, with the
+     Sparse and the KLU solver, with GIDL, gate current or JUNCAP switched off in a copy of the
+     model card, and with psp103.va compiled again for a generic CPU.
+  4. `set ngdebug` showed a NaN in every node of the Newton solution. "clk" is only the first
+     node in the netlist; with the reset source first the message named rst_n.
+  5. A pass-through wrapper around the kit's psp103.osdi logged each evaluation. The Newton
+     iterates of one trial step (0.26 ns, 4.1506 us) oscillated for 32 iterations, then the
+     stacked inner node net12 of the flip-flop (between two off NMOS) jumped to -1540 V and the
+     iterates grew thirty-fold each iteration. At iteration 46 the clkpos pull-down xn3
+     (sg13g2_lv_nmos_psp, PSP 103.6) saw 6.4e7 V of forward junction bias, where the JUNCAP200
+     term `sqrt(1 - two_psistar / vbi_minus_vjsrh)` lost precision and took the root of a
+     negative number. ngspice then retried every shorter step from the NaN solution until the
+     step reached 2.5e-21 s.
+
+  The kit's PSP model does no Newton voltage limiting, so nothing stops an iterate on a
+  high-impedance inner node once a long trial step crosses a switching edge. The other settings
+  only moved the stop: over 40 us one flip-flop with first-order integration stopped at 8.8 us.
+- **Fast corner of the whole-circuit decks: fix.** The clock is drawn as the same 1 ns ramp with
+  a corner every 0.33 ns (benches/include/clock.spice), and ngspice lands on each corner, so every
+  edge is crossed in short trial steps and the iterates stay near the rails. One flip-flop over
+  40 us at six clock phases: the plain ramp stopped in five runs of six, corners every 0.1 ns or
+  every 0.33 ns ran through in all six at the same run time, a 1e-5 relative tolerance ran
+  through at 1.6 times the time, and trtol=1 with chgtol=1e-16 at 3.3 times. The function and
+  wake decks now run through at all three corners (`signoff sim signoff/peakhold.toml function`
+  and `... wake`, schematic). The 100 pA current tolerance and the 10 TOhm shunts are kept.
+- **Operating points by transient fallback.** signoff noted that the linearity and offset
+  benches reached their operating point only through ngspice's transient fallback. At the slow
+  corner the macro started asleep, with the loop unbiased and x, nl and tail undefined, and every
+  stepping method failed. Both benches now start awake with reset closed. The operating point
+  then converges by gmin stepping at every corner and seed (`signoff sim signoff/peakhold.toml
+  linearity --corner slow` and `... offset --corner slow`).
