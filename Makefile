@@ -7,7 +7,7 @@ FUNCTION_RUN := build/signoff/peakhold.sim.function/spec/function/typical
 
 export TMPDIR ?= /tmp
 
-.PHONY: all function test unit signoff pending gmid clean
+.PHONY: all function test unit signoff pending gmid clean crossings armed
 
 all: sequencer
 
@@ -39,3 +39,23 @@ gmid:
 
 clean:
 	rm -rf build
+
+# RECORDS OUTSIDE CI
+# Each block's shortest bench at the crossings of the specification's ranges, and the armed
+# level over 10 ms at 85 C. Logs go to build/records; the figures are kept in doc/corners.md.
+CROSSING_BENCHES := loop offset sleep powerup function
+CROSSING_CORNERS := ss_cold ff_hot_low tt_bcs tt_wcs
+
+crossings: sequencer
+	mkdir -p build/records
+	@set -e; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		echo "== $$bench at $$corner"; \
+		signoff sim records/crossings.toml $$bench --corner $$corner | tee build/records/$$bench.$$corner.log; \
+	done; done
+
+armed:
+	mkdir -p build/records
+	@set -e; for corner in typical slow fast; do \
+		echo "== armed at $$corner, 85 C"; \
+		signoff sim records/crossings.toml armed --corner $$corner --at temp=85 | tee build/records/armed.$$corner.log; \
+	done

@@ -2,7 +2,6 @@
 
 .include benches/include/fixture.spice
 
-.param twake = 0.1u
 .param trelease = 1.1u
 .param tpulse = 1.6u
 .param tpk = 1u
@@ -18,7 +17,9 @@ xibias ibias_src ibias_mirror
 vibias ibias_src ibias 0
 
 * CONTROLS, 1 ns edges through 200 Ohm
-vsleep sleep_src 0 pwl(0 {vddl} {twake} {vddl} {twake + 1n} 0)
+* The macro starts awake with reset closed. Asleep, the unbiased loop leaves x, nl and tail without
+* a defined level, and at the slow corner the operating point then failed.
+vsleep sleep_src 0 0
 rsleep sleep_src sleep_in 200
 vrst rst_src 0 pwl(0 {vddl} {trelease} {vddl} {trelease + 1n} 0)
 rrst rst_src rst_in 200
