@@ -14,10 +14,4 @@ xmsw ibias sleepb vbn vss sg13_hv_nmos w=2u l=1u
 * pull-down, holds vbn at VSS so the tail and sink units are off
 xmpd vbn sleep vss vss sg13_hv_nmos w=1u l=1u
 
-* WIRE LOADS
-* vbn: 20 um of Metal1 joining diode, switch and pull-down
-cw_vbn vbn vss 2f
-* ibias: 15 um of Metal2 from the pin to the switch
-cw_ibias ibias vss 1.5f
-
 .ends

@@ -1,6 +1,6 @@
 * HOLD CAPACITOR
 * 4 x 4 array of 125 fF cap_cmim units inside a ring of 20 dummies
-* Top plate (PLUS, Metal3) on hold, so the substrate-side bottom plate sits on VSS.
+* Top plate (PLUS, TopMetal1) on hold, so the bottom plate (MINUS, Metal5), which faces the substrate, sits on VSS.
 
 .subckt holdcap hold vss
 
@@ -43,8 +43,5 @@ xd17 vss vss cap_cmim w=9.1u l=9.1u
 xd18 vss vss cap_cmim w=9.1u l=9.1u
 xd19 vss vss cap_cmim w=9.1u l=9.1u
 xd20 vss vss cap_cmim w=9.1u l=9.1u
-
-* array wiring: 4 x 40 um Metal3 fingers from the centre at about 0.05 fF/um
-cw_hold hold vss 8f
 
 .ends

@@ -4,6 +4,7 @@
 * pmos slow, L=2: 2.9 uA/um at Vsg 1.35 V, so 4.4 uA of charging current leaves x above 1.65 V at 3.0 V
 * W is only 1.5 um because the off current at Vgs = 0 sets the bleed and the gates load x:
 * 3 pA at hold 1.3 V (ff, 85 C), about half of it gate-induced drain leakage.
+* xm1 and xm2 share their source, with xm3 beside them in the same orientation.
 xm1 x x vdda vdda sg13_hv_pmos w=1.5u l=2u
 xm2 hold x vdda vdda sg13_hv_pmos w=1.5u l=2u
 
@@ -15,19 +16,12 @@ xm2 hold x vdda vdda sg13_hv_pmos w=1.5u l=2u
 * A larger ratio breaks the droop limit on a 1 V capture at ff.
 xm3 nb vdda vdda vdda sg13_hv_pmos w=1.5u l=2u
 * L=8 NMOS: 0.55 pA off current at ff 85 C, well under the replica current
+* drawn as a column of eight, dummies at both ends and xm4 fourth of the six
 xm4 nb nb vss vss sg13_hv_nmos w=1u l=8u
 xm5 hold nb vss vss sg13_hv_nmos w=1u l=8u
 xm6 hold nb vss vss sg13_hv_nmos w=1u l=8u
 xm7 hold nb vss vss sg13_hv_nmos w=1u l=8u
 xm8 hold nb vss vss sg13_hv_nmos w=1u l=8u
 xm9 hold nb vss vss sg13_hv_nmos w=1u l=8u
-
-* WIRE LOADS
-* x: 5 um of Metal1 between the diode and the output gate
-cw_x x vss 0.5f
-* nb: 30 um of Metal1 along the bleed mirror gates
-cw_nb nb vss 3f
-* hold: 20 um of Metal2 from the output and bleed drains
-cw_hold hold vss 2f
 
 .ends
