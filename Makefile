@@ -7,11 +7,12 @@ FUNCTION_RUN := build/signoff/peakhold.sim.function/spec/function/typical
 
 export TMPDIR ?= /tmp
 
-.PHONY: all function test unit signoff pending gmid clean crossings armed
+.PHONY: all function test unit signoff pending gmid clean crossings armed layout rules
 
-all: sequencer
+all: sequencer layout
 
 include mk/sequencer.mk
+include mk/layout.mk
 
 # MAIN JOB
 # whole circuit at the typical corner, with its plot
@@ -21,7 +22,7 @@ function: sequencer
 	@echo "plot: build/function.png"
 
 # TESTS
-test: all unit signoff pending
+test: all unit rules signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests

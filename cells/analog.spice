@@ -11,13 +11,4 @@ xshift_rst vdda vddl vss rst_in rst rstb level_shifter
 * fb and hold on one net: the strap is drawn in this cell, not in a SPICE parent
 xcore vdda vss ibias vbase in hold hold out sleep sleepb rst core
 
-* WIRE LOADS
-* sleep and sleepb: 80 um of Metal2 to the bias switches
-cw_sleep sleep vss 8f
-cw_sleepb sleepb vss 8f
-* rst: 60 um of Metal2 to the reset switch
-cw_rst rst vss 6f
-* fb strap: 30 um of Metal2
-cw_strap hold vss 3f
-
 .ends

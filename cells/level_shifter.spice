@@ -6,7 +6,7 @@ xmi_p inb in vddl vddl sg13_lv_pmos w=1u l=0.13u
 
 * LATCH
 * The pull-downs see 1.08 V of gate drive at slow against a PMOS with 3.0 V of its own, so the ratio is set at slow.
-xmn_set qb in vss vss sg13_hv_nmos w=1u l=0.5u   $ 18 uA/um at L=0.5, VGS 1.08 (nmos slow), 6x the narrowest that flips at slow
+xmn_set qb in vss vss sg13_hv_nmos w=1u l=0.5u   $ 18 uA/um at L=0.5, VGS 1.08 (nmos slow), flips the latch in 15 ns at slow (extracted)
 xmn_clear q inb vss vss sg13_hv_nmos w=1u l=0.5u   $ same point as xmn_set
 xmp_qb qb q vdda vdda sg13_hv_pmos w=0.3u l=4u   $ 6 uA/um at L=4, VSG 2.0 (pmos slow), weak against the 1.08 V pull-downs
 xmp_q q qb vdda vdda sg13_hv_pmos w=0.3u l=4u   $ same point as xmp_qb
@@ -29,13 +29,4 @@ xmo_p out qb vdda vdda sg13_hv_pmos w=2u l=0.5u   $ 50 uA/um at L=0.5, VSG 2.0 (
 xmob_n outb q vss vss sg13_hv_nmos w=1u l=0.5u   $ same point as xmo_n
 xmob_p outb q vdda vdda sg13_hv_pmos w=2u l=0.5u   $ same point as xmo_p
 
-* WIRE LOADS
-cw_inb inb vss 0.5f   $ 5 um of Metal1 at 0.1 fF/um
-cw_q q vss 1f   $ 10 um of Metal1 at 0.1 fF/um
-cw_qb qb vss 1f   $ 10 um of Metal1 at 0.1 fF/um
-cw_por por vss 1f   $ 10 um of Metal1 at 0.1 fF/um
-cw_chain1 chain1 vss 0.3f   $ 3 um of Metal1 at 0.1 fF/um
-cw_chain2 chain2 vss 0.3f   $ 3 um of Metal1 at 0.1 fF/um
-cw_out out vss 1f   $ 10 um of Metal2 at 0.1 fF/um
-cw_outb outb vss 1f   $ 10 um of Metal2 at 0.1 fF/um
 .ends

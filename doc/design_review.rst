@@ -131,3 +131,106 @@ the shortest run that shows it, at the typical corner unless the row says otherw
      - Handshake defined: CLEAR is raised while READY is high and kept high until READY falls,
        then the user waits for READY to rise. READY falls on the edge that enters CLEAR.
      - README port description; the logic bench case is pending with the logic bench
+
+Review of the first landing
+---------------------------
+
+The first landing was read as a design review: every cell, the sequencer, the benches and their
+waveforms, and a whole CI run on a clean clone. R8 to R12 came from a further reading of the
+specification, the plan and the landed files, with numbers worked from the kit's own files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - The function and wake decks stopped at ff, 3.6 V and 85 C with "timestep too small;
+       trouble with node clk", so the function row, the wake rows at fast and the planted
+       fault were not judged.
+     - major
+     - Bisected to one sg13g2_dfrbpq_1: the kit's PSP model has no Newton voltage limiting, an
+       iterate on a stacked inner node runs away over a long trial step across a clock edge,
+       JUNCAP returns NaN and ngspice retries from it. The clock ramp now has a corner every
+       0.33 ns, so every edge is crossed in short steps (design notes).
+     - function and wake at all three corners in ``signoff run signoff/peakhold.toml``
+   * - R2
+     - One function run took about 10 minutes of one thread, and CI would pass 30 minutes
+       with the fault and the extracted runs.
+     - major
+     - KLU, a 10 ns step limit with time points on the input peaks, and a 7.5 us stimulus
+       with every pulse, corner and logic transistor kept. Clock gating of the sequencer was
+       tried and dropped, since it added transistors and time points.
+     - timed runs before and after in the design notes; CI time
+   * - R3
+     - The follower's isolbox was an ideal 200 fF capacitor, so its leakage was missing and
+       LVS refused it.
+     - major
+     - The capacitor is gone. The isolbox bench runs the kit's isolbox device at the
+       follower's bias.
+     - isolbox_leakage row (at most 10 nA at 85 C); LVS of core
+   * - R4
+     - DR2's armed-drift row measures the loop settling from below, since the loop's static
+       error sets the armed level a few mV above IN.
+     - minor
+     - The row stays unmet on signoff/pending with this analysis. A 10 ms armed run records
+       hold minus IN and a late 50 mV pulse.
+     - ``make armed``, figures in doc/corners.md
+   * - R5
+     - The linearity and offset benches reached their operating point only through the
+       transient fallback.
+     - minor
+     - Both start awake with reset closed, and the operating point converges by gmin
+       stepping.
+     - run logs of linearity and offset at every corner
+   * - R6
+     - The whole-circuit decks run with a 100 pA current tolerance against a bleed of 4 to
+       73 pA.
+     - minor
+     - No change. Leakage figures come only from analog-only decks at the default
+       tolerance.
+     - droop, sleep and isolbox benches
+   * - R7
+     - The phase margin was 53.8 deg at fast on the schematic, with C_x near its budget, and
+       drawn wiring would take more.
+     - major
+     - x is drawn short, with the rectifier abutting the OTA. The extracted core has
+       31.0 to 31.6 fF on x.
+     - phase_margin on the extracted core (signoff/core.toml)
+   * - R8
+     - The planted fault rst_shifter_weak patched only the schematic, so once analog is
+       drawn its extract still flips and nothing is caught.
+     - major
+     - The patch narrows the rst shifter's pull-down in the layout script and the schematic,
+       LVS still matches, and the fault's build remakes the layout.
+     - rst_shifter_weak in ``signoff run signoff/peakhold.toml``
+   * - R9
+     - The isolbox cannot pass LVS as planned: Magic's SG13G2 extraction has no isolbox
+       device and signoff's LVS reader has no isolbox kind.
+     - major
+     - The junction is left out of both views and listed as a 'tool:' row with the missing
+       0.17 to 0.20 pF named. The own isolbox row stands in for its leakage.
+     - isolbox_leakage row; isolbox-junction on signoff/pending
+   * - R10
+     - A long x wire is too small a layout fault to be caught, and under a layout fault signoff
+       probes only nets labelled in the top cell.
+     - minor
+     - x, nl, tail, vbn, hold and the shifter outputs are labelled in the top cells. The
+       layout fault is a substrate tie moved beyond 20 um, caught by layout/rules.py.
+     - the layout fault entry
+   * - R11
+     - The kit's cmim PCell has its top plate on TopMetal1 and its bottom plate on Metal5, and
+       hold could not be routed between dummies at the minimum spacing.
+     - minor
+     - Hold is linked on TopMetal1 over the whole array at one 11.0 um pitch and leaves on
+       TopMetal2; the Metal5 plates form one VSS sheet. holdcap.spice says so.
+     - DRC of core and analog; layout/rules.py on Metal5
+   * - R12
+     - The two configurations of kind analog had no locked limits files.
+     - major
+     - core.limits.toml and analog.limits.toml are locked and copied unchanged.
+     - ``signoff lock``

@@ -14,59 +14,10 @@ import reset_switch
 
 CHANNEL = 4.0      # routing channel between blocks in the row
 GAP = 4.0          # between the row and the capacitor array
-WIRE = 0.4
 TOP_RAIL = (42.0, 44.0)   # vdda on Metal3 above the row
 VBN_BAND = 39.8           # vbn on Metal4 above the row
 HOLD_BAND = -2.0          # hold on Metal3 between the row and the array
 RST_BAND = -3.4           # rst on Metal4 below the hold band
-
-
-class Placed:
-    """A block placed in the core, with its pins in core coordinates."""
-
-    def __init__(self, top, block, x, y, mirror=False):
-        box = block.cell.bounding_box()
-        self.width = box[1][0] - box[0][0]
-        self.height = box[1][1] - box[0][1]
-        self.x, self.y, self.mirror = x, y, mirror
-        if mirror:
-            # flipped left to right, so the block still spans x to x + width
-            top.add(gdstk.Reference(block.cell, (x + self.width, y), rotation=3.141592653589793,
-                                    x_reflection=True))
-        else:
-            top.add(gdstk.Reference(block.cell, (x, y)))
-        self.pins = {net: [(layer, self.box(rect)) for layer, rect in rects]
-                     for net, rects in block.pins.items()}
-
-    def box(self, rect):
-        x0, y0, x1, y1 = rect
-        if self.mirror:
-            x0, x1 = self.width - x1, self.width - x0
-        return (self.x + x0, self.y + y0, self.x + x1, self.y + y1)
-
-    def pin(self, net):
-        (layer, rect), = self.pins[net]
-        return layer, rect
-
-    @property
-    def right(self):
-        return self.x + self.width
-
-
-def centre(rect):
-    return (rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2
-
-
-def hwire(cell, layer, x0, x1, y, width=WIRE):
-    kit.rect(cell, layer, x0, y - width / 2, x1, y + width / 2)
-
-
-def vwire(cell, layer, x, y0, y1, width=WIRE):
-    kit.rect(cell, layer, x - width / 2, y0, x + width / 2, y1)
-
-
-def via_at(cell, bottom, top, x, y, size=0.5):
-    kit.vias(cell, bottom, top, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def draw():
@@ -75,12 +26,11 @@ def draw():
 
     # ROW
     # bias is flipped so that vbn faces the OTA; the rectifier abuts the OTA so that x stays short
-    bias_block = Placed(cell, bias.draw(), 0.0, 0.0, mirror=True)
-    ota_drawn = ota.draw()
-    ota_block = Placed(cell, ota_drawn, bias_block.right + CHANNEL, 0.0)
-    rect_block = Placed(cell, rectifier.draw(), ota_block.right, 0.0)
-    follower_block = Placed(cell, follower.draw(), rect_block.right + CHANNEL, 0.0)
-    reset_block = Placed(cell, reset_switch.draw(), follower_block.right + CHANNEL, 0.0)
+    bias_block = kit.Placed(cell, bias.draw(), 0.0, 0.0, mirror=True)
+    ota_block = kit.Placed(cell, ota.draw(), bias_block.right + CHANNEL, 0.0)
+    rect_block = kit.Placed(cell, rectifier.draw(), ota_block.right, 0.0)
+    follower_block = kit.Placed(cell, follower.draw(), rect_block.right + CHANNEL, 0.0)
+    reset_block = kit.Placed(cell, reset_switch.draw(), follower_block.right + CHANNEL, 0.0)
     right = reset_block.right + 2.0
 
     # HOLD CAPACITOR
@@ -88,15 +38,15 @@ def draw():
     cap = holdcap.draw()
     cap_box = cap.cell.bounding_box()
     (_, cap_pin), = cap.pins["hold"]
-    hold_x = centre(rect_block.pin("hold")[1])[0]
+    hold_x = kit.centre(rect_block.pin("hold")[1])[0]
     cap_x = hold_x - (cap_pin[0] + cap_pin[2]) / 2
     cap_y = -GAP - cap_box[1][1]
-    cap_block = Placed(cell, cap, cap_x, cap_y)
+    cap_block = kit.Placed(cell, cap, cap_x, cap_y)
 
     # VSS
     # one Metal1 rail along the bottom of the row, tied down to the array's Metal5 sheet in the
     # first channel
-    hwire(cell, kit.METAL1, 0.0, reset_block.right, 0.5, width=1.0)
+    kit.hwire(cell, kit.METAL1, 0.0, reset_block.right, 0.5, width=1.0)
     link_x = bias_block.right + 1.0
     kit.vias(cell, kit.METAL1, kit.METAL5, link_x - 0.6, 0.0, link_x + 0.6, 1.0)
     kit.rect(cell, kit.METAL5, link_x - 0.6, cap_y + cap_box[1][1] - 1.0, link_x + 0.6, 1.0)
@@ -117,53 +67,53 @@ def draw():
     _, bias_vbn = bias_block.pin("vbn")
     _, ota_vbn = ota_block.pin("vbn")
     jog_x = bias_block.right + 2.6
-    hwire(cell, kit.METAL2, bias_vbn[0], jog_x + WIRE / 2, centre(bias_vbn)[1], width=0.3)
-    vwire(cell, kit.METAL2, jog_x, centre(ota_vbn)[1] - 0.2, centre(bias_vbn)[1] + 0.15)
-    hwire(cell, kit.METAL2, jog_x - WIRE / 2, ota_vbn[2], centre(ota_vbn)[1])
+    kit.hwire(cell, kit.METAL2, bias_vbn[0], jog_x + kit.WIRE / 2, kit.centre(bias_vbn)[1], width=0.3)
+    kit.vwire(cell, kit.METAL2, jog_x, kit.centre(ota_vbn)[1] - 0.2, kit.centre(bias_vbn)[1] + 0.15)
+    kit.hwire(cell, kit.METAL2, jog_x - kit.WIRE / 2, ota_vbn[2], kit.centre(ota_vbn)[1])
     riser_x = jog_x
-    via_at(cell, kit.METAL2, kit.METAL3, riser_x, centre(bias_vbn)[1])
-    vwire(cell, kit.METAL3, riser_x, centre(bias_vbn)[1], VBN_BAND + 0.2)
+    kit.via_at(cell, kit.METAL2, kit.METAL3, riser_x, kit.centre(bias_vbn)[1])
+    kit.vwire(cell, kit.METAL3, riser_x, kit.centre(bias_vbn)[1], VBN_BAND + 0.2)
     _, follower_vbn = follower_block.pin("vbn")
     sink_x = follower_block.right + 1.9
-    hwire(cell, kit.METAL2, follower_vbn[0], sink_x + 0.25, centre(follower_vbn)[1], width=0.3)
-    via_at(cell, kit.METAL2, kit.METAL3, sink_x, centre(follower_vbn)[1])
-    vwire(cell, kit.METAL3, sink_x, centre(follower_vbn)[1], VBN_BAND + 0.2)
+    kit.hwire(cell, kit.METAL2, follower_vbn[0], sink_x + 0.25, kit.centre(follower_vbn)[1], width=0.3)
+    kit.via_at(cell, kit.METAL2, kit.METAL3, sink_x, kit.centre(follower_vbn)[1])
+    kit.vwire(cell, kit.METAL3, sink_x, kit.centre(follower_vbn)[1], VBN_BAND + 0.2)
     for x in (riser_x, sink_x):
-        via_at(cell, kit.METAL3, kit.METAL4, x, VBN_BAND)
-    hwire(cell, kit.METAL4, riser_x - 0.25, sink_x + 0.25, VBN_BAND, width=0.5)
+        kit.via_at(cell, kit.METAL3, kit.METAL4, x, VBN_BAND)
+    kit.hwire(cell, kit.METAL4, riser_x - 0.25, sink_x + 0.25, VBN_BAND, width=0.5)
     kit.label(cell, "vbn", kit.METAL4, (riser_x + sink_x) / 2, VBN_BAND)
 
     # HOLD
     # a Metal3 band between the row and the array joins the rectifier output, the array's top
     # plates, the follower gate and the reset switch, and runs out to the left edge for the strap
     _, rect_hold = rect_block.pin("hold")
-    hold_x = centre(rect_hold)[0]
-    via_at(cell, kit.METAL2, kit.METAL3, hold_x, centre(rect_hold)[1], size=0.4)
+    hold_x = kit.centre(rect_hold)[0]
+    kit.via_at(cell, kit.METAL2, kit.METAL3, hold_x, kit.centre(rect_hold)[1], size=0.4)
     _, cap_hold = cap_block.pin("hold")
-    vwire(cell, kit.METAL3, hold_x, cap_hold[3] - 0.4, centre(rect_hold)[1] + 0.2, width=0.8)
+    kit.vwire(cell, kit.METAL3, hold_x, cap_hold[3] - 0.4, kit.centre(rect_hold)[1] + 0.2, width=0.8)
     _, follower_hold = follower_block.pin("hold")
     tap_x = rect_block.right + 2.0
-    hwire(cell, kit.METAL2, tap_x - 0.25, follower_hold[2], centre(follower_hold)[1], width=0.3)
-    via_at(cell, kit.METAL2, kit.METAL3, tap_x, centre(follower_hold)[1])
-    vwire(cell, kit.METAL3, tap_x, HOLD_BAND, centre(follower_hold)[1])
+    kit.hwire(cell, kit.METAL2, tap_x - 0.25, follower_hold[2], kit.centre(follower_hold)[1], width=0.3)
+    kit.via_at(cell, kit.METAL2, kit.METAL3, tap_x, kit.centre(follower_hold)[1])
+    kit.vwire(cell, kit.METAL3, tap_x, HOLD_BAND, kit.centre(follower_hold)[1])
     _, reset_hold = reset_block.pin("hold")
     reset_x = follower_block.right + 2.9
-    hwire(cell, kit.METAL2, reset_x - 0.25, reset_hold[2], centre(reset_hold)[1], width=0.3)
-    via_at(cell, kit.METAL2, kit.METAL3, reset_x, centre(reset_hold)[1])
-    vwire(cell, kit.METAL3, reset_x, HOLD_BAND, centre(reset_hold)[1])
-    hwire(cell, kit.METAL3, 0.0, reset_x + 0.2, HOLD_BAND, width=0.8)
+    kit.hwire(cell, kit.METAL2, reset_x - 0.25, reset_hold[2], kit.centre(reset_hold)[1], width=0.3)
+    kit.via_at(cell, kit.METAL2, kit.METAL3, reset_x, kit.centre(reset_hold)[1])
+    kit.vwire(cell, kit.METAL3, reset_x, HOLD_BAND, kit.centre(reset_hold)[1])
+    kit.hwire(cell, kit.METAL3, 0.0, reset_x + 0.2, HOLD_BAND, width=0.8)
     block.pin("hold", kit.METAL3, 0.0, HOLD_BAND - 0.4, 0.8, HOLD_BAND + 0.4)
 
     # RST
     # from the reset switch's gate round the right end and back along Metal4 to the left edge
     _, reset_rst = reset_block.pin("rst")
     turn_x = right - 0.6
-    hwire(cell, kit.METAL2, reset_rst[0], turn_x + 0.25, centre(reset_rst)[1], width=0.3)
-    via_at(cell, kit.METAL2, kit.METAL3, turn_x, centre(reset_rst)[1])
-    vwire(cell, kit.METAL3, turn_x, RST_BAND, centre(reset_rst)[1])
-    via_at(cell, kit.METAL3, kit.METAL4, turn_x, RST_BAND)
-    hwire(cell, kit.METAL4, 0.0, turn_x, RST_BAND)
-    block.pin("rst", kit.METAL4, 0.0, RST_BAND - WIRE / 2, 0.8, RST_BAND + WIRE / 2)
+    kit.hwire(cell, kit.METAL2, reset_rst[0], turn_x + 0.25, kit.centre(reset_rst)[1], width=0.3)
+    kit.via_at(cell, kit.METAL2, kit.METAL3, turn_x, kit.centre(reset_rst)[1])
+    kit.vwire(cell, kit.METAL3, turn_x, RST_BAND, kit.centre(reset_rst)[1])
+    kit.via_at(cell, kit.METAL3, kit.METAL4, turn_x, RST_BAND)
+    kit.hwire(cell, kit.METAL4, 0.0, turn_x, RST_BAND)
+    block.pin("rst", kit.METAL4, 0.0, RST_BAND - kit.WIRE / 2, 0.8, RST_BAND + kit.WIRE / 2)
 
     # VBASE
     _, reset_vbase = reset_block.pin("vbase")
@@ -173,11 +123,11 @@ def draw():
     # up one layer at the follower's edge, so it crosses the vbn riser
     _, follower_out = follower_block.pin("out")
     out_x = follower_block.right + 0.6
-    hwire(cell, kit.METAL3, follower_out[0], out_x + 0.25, centre(follower_out)[1], width=0.3)
-    via_at(cell, kit.METAL3, kit.METAL4, out_x, centre(follower_out)[1])
-    hwire(cell, kit.METAL4, out_x - 0.25, right, centre(follower_out)[1])
-    block.pin("out", kit.METAL4, right - 0.8, centre(follower_out)[1] - WIRE / 2, right,
-              centre(follower_out)[1] + WIRE / 2)
+    kit.hwire(cell, kit.METAL3, follower_out[0], out_x + 0.25, kit.centre(follower_out)[1], width=0.3)
+    kit.via_at(cell, kit.METAL3, kit.METAL4, out_x, kit.centre(follower_out)[1])
+    kit.hwire(cell, kit.METAL4, out_x - 0.25, right, kit.centre(follower_out)[1])
+    block.pin("out", kit.METAL4, right - 0.8, kit.centre(follower_out)[1] - kit.WIRE / 2, right,
+              kit.centre(follower_out)[1] + kit.WIRE / 2)
 
     # IN AND FB
     # over the bias block to the left edge
@@ -193,22 +143,21 @@ def draw():
     # IBIAS
     # up on Metal4 past the vdda rail to the top edge
     _, pin = bias_block.pin("ibias")
-    ibias_x = centre(pin)[0]
-    via_at(cell, kit.METAL2, kit.METAL4, ibias_x, pin[3] - 0.3, size=0.5)
-    vwire(cell, kit.METAL4, ibias_x, pin[3] - 0.55, TOP_RAIL[1] + 2.0, width=0.5)
+    ibias_x = kit.centre(pin)[0]
+    kit.via_at(cell, kit.METAL2, kit.METAL4, ibias_x, pin[3] - 0.3, size=0.5)
+    kit.vwire(cell, kit.METAL4, ibias_x, pin[3] - 0.55, TOP_RAIL[1] + 2.0, width=0.5)
     block.pins["ibias"] = [(kit.METAL4, (ibias_x - 0.25, TOP_RAIL[1] + 1.2, ibias_x + 0.25, TOP_RAIL[1] + 2.0))]
 
     # PROBED NETS
     _, x_pin = ota_block.pin("x")
-    kit.label(cell, "x", kit.METAL3, *centre(x_pin))
-    for text in ota_drawn.cell.labels:
-        if text.text in ("nl", "tail"):
-            kit.label(cell, text.text, (text.layer, 0), ota_block.x + text.origin[0], ota_block.y + text.origin[1])
+    kit.label(cell, "x", kit.METAL3, *kit.centre(x_pin))
+    for net, layer, x, y in ota_block.labels("nl", "tail"):
+        kit.label(cell, net, layer, x, y)
 
     # PORT LABELS
     for net, rects in block.pins.items():
         layer, rect = rects[0]
-        kit.label(cell, net, layer, *centre(rect))
+        kit.label(cell, net, layer, *kit.centre(rect))
     return block
 
 

@@ -2,6 +2,7 @@
 
 import hashlib
 import json
+import math
 import os
 import subprocess
 from dataclasses import dataclass, field
@@ -98,6 +99,72 @@ def pcell(pcell_name, **params):
     if len(cells) != 1:
         raise LayoutError(f"{path}: no cell {name}")
     return cells[0]
+
+
+WIRE = 0.4
+
+class Placed:
+    """A block placed in a parent cell, with its pins in the parent's coordinates.
+
+    mirror flips it left to right and flip upside down; either way it still spans x to x + width
+    and y to y + height.
+    """
+
+    def __init__(self, top, block, x, y, mirror=False, flip=False):
+        box = block.cell.bounding_box()
+        self.width = box[1][0] - box[0][0]
+        self.height = box[1][1] - box[0][1]
+        if mirror and flip:
+            raise LayoutError("mirror and flip together are a rotation; rotate the block instead")
+        self.block = block
+        self.x, self.y, self.mirror, self.flip = x, y, mirror, flip
+        if mirror:
+            top.add(gdstk.Reference(block.cell, (x + self.width, y), rotation=math.pi, x_reflection=True))
+        elif flip:
+            top.add(gdstk.Reference(block.cell, (x, y + self.height), x_reflection=True))
+        else:
+            top.add(gdstk.Reference(block.cell, (x, y)))
+        self.pins = {net: [(layer, self.box(rect)) for layer, rect in rects]
+                     for net, rects in block.pins.items()}
+
+    def box(self, rect):
+        x0, y0, x1, y1 = rect
+        if self.mirror:
+            x0, x1 = self.width - x1, self.width - x0
+        if self.flip:
+            y0, y1 = self.height - y1, self.height - y0
+        return (self.x + x0, self.y + y0, self.x + x1, self.y + y1)
+
+    def pin(self, net):
+        (layer, rect), = self.pins[net]
+        return layer, rect
+
+    def labels(self, *nets):
+        """The block's own labels of these nets, as (text, layer, x, y) in the parent."""
+        for text in self.block.cell.labels:
+            if text.text in nets:
+                x0, y0, _, _ = self.box((*text.origin, *text.origin))
+                yield text.text, (text.layer, 0), x0, y0
+
+    @property
+    def right(self):
+        return self.x + self.width
+
+
+def centre(rect):
+    return (rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2
+
+
+def hwire(cell, layer, x0, x1, y, width=WIRE):
+    rect(cell, layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vwire(cell, layer, x, y0, y1, width=WIRE):
+    rect(cell, layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def via_at(cell, bottom, top, x, y, size=0.5):
+    vias(cell, bottom, top, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def rect(cell, layer, x0, y0, x1, y1):
