@@ -47,16 +47,17 @@ clean:
 CROSSING_BENCHES := loop offset sleep powerup function
 CROSSING_CORNERS := ss_cold ff_hot_low tt_bcs tt_wcs
 
-crossings: sequencer
+crossings: sequencer layout
 	mkdir -p build/records
 	@set -e; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		echo "== $$bench at $$corner"; \
 		signoff sim records/crossings.toml $$bench --corner $$corner | tee build/records/$$bench.$$corner.log; \
 	done; done
 
-armed:
+armed: layout
 	mkdir -p build/records
 	@set -e; for corner in typical slow fast; do \
 		echo "== armed at $$corner, 85 C"; \
 		signoff sim records/crossings.toml armed --corner $$corner --at temp=85 | tee build/records/armed.$$corner.log; \
+		grep -h "armed hold\|late 50" build/signoff/crossings.sim.armed/spec/armed/*/run.log | tee -a build/records/armed.$$corner.log; \
 	done

@@ -43,24 +43,24 @@ cready ready 0 5f
 
 .control
 set num_threads=1
-save v(vdda) v(in) v(out) v(ready) v(xdut.xanalog.hold) v(xdut.xanalog.xcore.x) v(xdut.xanalog.xcore.xota.nl) i(vdda) i(vibias)
+save v(vdda) v(in) v(out) v(ready) v(xdut.xanalog.hold) v(xdut.xanalog.xcore_x) v(xdut.xanalog.xcore_xota_nl) i(vdda) i(vibias)
 tran 2n 7.5u 0 10n
 
 * capture 1: 50 mV, read before the 500 mV pulse rises
 meas tran peak1 max v(in) from=3.0u to=3.6u
 meas tran held1 find v(xdut.xanalog.hold) at=3.6u
-meas tran loadend1 find v(xdut.xanalog.xcore.xota.nl) at=3.3u
-meas tran xend1 find v(xdut.xanalog.xcore.x) at=3.3u
+meas tran loadend1 find v(xdut.xanalog.xcore_xota_nl) at=3.3u
+meas tran xend1 find v(xdut.xanalog.xcore_x) at=3.3u
 * capture 2: 500 mV on the tail of the first
 meas tran peak2 max v(in) from=4.2u to=4.88u
 meas tran held2 find v(xdut.xanalog.hold) at=4.88u
-meas tran loadend2 find v(xdut.xanalog.xcore.xota.nl) at=4.55u
-meas tran xend2 find v(xdut.xanalog.xcore.x) at=4.55u
+meas tran loadend2 find v(xdut.xanalog.xcore_xota_nl) at=4.55u
+meas tran xend2 find v(xdut.xanalog.xcore_x) at=4.55u
 * capture 3: 1 V after the CLEAR
 meas tran peak3 max v(in) from=6.8u to=7.43u
 meas tran held3 find v(xdut.xanalog.hold) at=7.43u
-meas tran loadend3 find v(xdut.xanalog.xcore.xota.nl) at=7.1u
-meas tran xend3 find v(xdut.xanalog.xcore.x) at=7.1u
+meas tran loadend3 find v(xdut.xanalog.xcore_xota_nl) at=7.1u
+meas tran xend3 find v(xdut.xanalog.xcore_x) at=7.1u
 meas tran t_ready when v(ready) = 0.6 rise=1
 meas tran t_ready2 when v(ready) = 0.6 rise=2
 

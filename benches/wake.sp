@@ -44,7 +44,7 @@ cready ready 0 5f
 
 .control
 set num_threads=1
-save v(wake) v(ready) v(in) v(xdut.xanalog.hold) v(xdut.xanalog.xcore.vbn) v(out)
+save v(wake) v(ready) v(in) v(xdut.xanalog.hold) v(xdut.xanalog.xcore_vbn) v(out)
 tran 2n 7.7u 0 10n
 
 * wake-up
@@ -55,13 +55,13 @@ let ready_us = (t_ready - t_wake) * 1e6
 
 * bias settled: vbn within 0.5 mV of its settled value, under 1% of the unit current at gm/ID 13
 * The settled value is taken in the quiet SETTLE state after the CLEAR.
-meas tran vbn_final avg v(xdut.xanalog.xcore.vbn) from=5.1u to=5.6u
-let vbn = v(xdut.xanalog.xcore.vbn)
+meas tran vbn_final avg v(xdut.xanalog.xcore_vbn) from=5.1u to=5.6u
+let vbn = v(xdut.xanalog.xcore_vbn)
 let outside = abs(vbn - vbn_final) gt 0.5m
 let before_ready = time lt t_ready
 let t_bias = vecmax(time * outside * before_ready)
 * still outside the band at READY: the settling time is the last excursion before the settled window
-meas tran vbn_ready find v(xdut.xanalog.xcore.vbn) at=$&t_ready
+meas tran vbn_ready find v(xdut.xanalog.xcore_vbn) at=$&t_ready
 if abs(vbn_ready - vbn_final) > 0.5m
   let t_bias = vecmax(time * outside * (time lt 5.1u))
 end

@@ -155,8 +155,9 @@ specification, the plan and the landed files, with numbers worked from the kit's
      - major
      - Bisected to one sg13g2_dfrbpq_1: the kit's PSP model has no Newton voltage limiting, an
        iterate on a stacked inner node runs away over a long trial step across a clock edge,
-       JUNCAP returns NaN and ngspice retries from it. The clock ramp now has a corner every
-       0.33 ns, so every edge is crossed in short steps (design notes).
+       JUNCAP returns NaN and ngspice retries from it. That fix is not ours to make. The clock
+       ramp now has a corner every 0.2 ns, so every edge is crossed in short steps, which makes
+       the stop rare but not impossible (design notes).
      - function and wake at all three corners in ``signoff run signoff/peakhold.toml``
    * - R2
      - One function run took about 10 minutes of one thread, and CI would pass 30 minutes

@@ -72,9 +72,11 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
   cut), a 10 ns step limit with a time point forced on each input peak in place of the 2 ns limit
   (7%), and a stimulus of 7.5 us that keeps every pulse, corner and transistor (the 500 mV pulse
   follows the 50 mV one in the same READY window once that capture has been read, and one CLEAR
-  comes before the 1 V pulse). The stepped clock edges cost 8% of that. After: 5 min 14 s of CPU
-  for the same command and corner, run directly with ngspice on signoff's deck while six helper
-  processes shared the machine.
+  comes before the 1 V pulse). After: 5 min 15 s of CPU for the same command and corner, with the
+  clock corners every 0.2 ns and the extracted analog path, run directly with ngspice on
+  signoff's deck while two other simulations shared the machine. That is 1.9 times faster, a
+  little short of half. The stepped clock edges cost about 15% of the run time (5 us cut of the deck), and
+  we kept them, because a run that stops measures nothing.
 - **Fast corner of the whole-circuit decks: cause.** At ff, 3.6 V and 85 C the function and wake
   decks stopped with "timestep too small; trouble with node clk" in mid clock edge. We bisected
   it on shorter decks, all at that corner, each run once:
@@ -102,17 +104,59 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
   The kit's PSP model does no Newton voltage limiting, so nothing stops an iterate on a
   high-impedance inner node once a long trial step crosses a switching edge. The other settings
   only moved the stop: over 40 us one flip-flop with first-order integration stopped at 8.8 us.
-- **Fast corner of the whole-circuit decks: fix.** The clock is drawn as the same 1 ns ramp with
-  a corner every 0.33 ns (benches/include/clock.spice), and ngspice lands on each corner, so every
-  edge is crossed in short trial steps and the iterates stay near the rails. One flip-flop over
-  40 us at six clock phases: the plain ramp stopped in five runs of six, corners every 0.1 ns or
-  every 0.33 ns ran through in all six at the same run time, a 1e-5 relative tolerance ran
-  through at 1.6 times the time, and trtol=1 with chgtol=1e-16 at 3.3 times. The function and
-  wake decks now run through at all three corners (`signoff sim signoff/peakhold.toml function`
-  and `... wake`, schematic). The 100 pA current tolerance and the 10 TOhm shunts are kept.
+- **Fast corner of the whole-circuit decks: mitigation.** The fix belongs in the simulator or the
+  model (voltage limiting in PSP, or a retry from the last accepted point), neither of which is
+  ours. We cut the exposure instead: the clock is drawn as the same 1 ns ramp with a corner every
+  0.2 ns (benches/include/clock.spice), and ngspice lands on each corner, so every edge is
+  crossed in short trial steps. One flip-flop over 40 us at six clock phases, each set run once:
+
+  | Clock corners | ff, 3.6 V, 85 C | ss, 3.0 V, -40 C |
+  |---|---|---|
+  | none (plain 1 ns ramp) | 5 of 6 stopped | 6 of 6 stopped |
+  | every 0.33 ns | 0 of 6 | 0 of 6 (and 0 of 6 with a 3e-5 tolerance) |
+  | every 0.2 ns | not run | 1 of 6 |
+  | every 0.1 ns | 0 of 6 | 0 of 6 |
+  | every 0.33 ns, flat corners to 3 ns | 0 of 6 | 3 of 6 |
+
+  The stops are rare but not gone, and which runs stop moves with any change. On the whole
+  decks, corners every 0.33 ns stopped the wake deck at slow (1.225 us) and corners every 0.1 ns
+  stopped it at typical (1.175 us), both at the first corner of a rising edge in BIAS. With
+  corners every 0.2 ns the function and wake decks run through at all three corners, and so does
+  the function deck of the planted fault (`signoff sim signoff/peakhold.toml function` and
+  `... wake`, extracted analog). ngspice is deterministic, so a deck that runs through runs through
+  again, but any change to the whole-circuit netlist or stimulus can move a stop into a run. The
+  100 pA current tolerance and the 10 TOhm shunts are kept.
 - **Operating points by transient fallback.** signoff noted that the linearity and offset
   benches reached their operating point only through ngspice's transient fallback. At the slow
   corner the macro started asleep, with the loop unbiased and x, nl and tail undefined, and every
   stepping method failed. Both benches now start awake with reset closed. The operating point
   then converges by gmin stepping at every corner and seed (`signoff sim signoff/peakhold.toml
   linearity --corner slow` and `... offset --corner slow`).
+
+## Layout
+
+- **OTA dummies.** The dummy fingers at the ends of the cross-quad share diffusion with tail.
+  With their gates on VSS, LVS counted them as extra devices, since it drops a dummy only when
+  gate, source and drain are one net. Their gates now go to tail, so they carry no current and
+  LVS drops them.
+- **Isolbox in LVS.** Magic's SG13G2 extraction has no isolbox device, and signoff's LVS reader
+  has no isolbox kind, so a schematic with the kit's isolbox stops the match. The kit's KLayout
+  deck extracts the device but leaves its n-well terminal on a net of its own. The follower's
+  p-well junction (0.17 to 0.20 pF on OUT, kit model) is therefore in neither view. It is listed
+  on signoff/pending with its leakage bounded by the isolbox row.
+- **Hold array substrate.** Without substrate ties under the array's VSS strap, the extraction
+  put 2.8 fF from hold onto a floating node. Five ties under the strap removed it.
+- **Shifters back to back.** With the rst shifter flipped directly under the sleep shifter, the
+  substrate ties of the two met at less than the Activ spacing (Act.b, 13 places). They are now
+  1 um apart under one VSS strip.
+- **Probes on the extract.** An extracted cell is flat and names inner nets after the schematic
+  path (xcore/x becomes xcore_x), so probes such as v(xdut.xanalog.xcore.x) found no vector. The
+  whole-circuit decks probe the flat names.
+- **A weak pull-down needs length, not width.** The kit's narrowest hv NMOS is 0.3 um, and even
+  0.15 um still cleared the rst shifter's latch at the slow corner, because once q drops a little
+  the latch PMOS charges qb with nothing to hold it down. The planted fault uses w=0.3u with
+  l=2u, which leaves q near 2.7 V at slow on the schematic and on the extract.
+- **Wiring on x and nl.** Magic's extraction gives x 6.4 fF of wiring against the 4 fF first
+  estimated, and nl 12.7 fF against 2 fF, most of it the load's gate poly over its n-well. The
+  extracted core keeps 56.2 deg of phase margin at its worst (fast, 27 C), with 31.0 to 31.6 fF
+  on x (`signoff sim signoff/core.toml loop`).
