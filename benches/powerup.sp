@@ -42,7 +42,9 @@ xadc_slow out_slow 0 adc_load
 set num_threads=1
 save i(vfast) i(vslow) i(vibias_fast) i(vibias_slow) v(vdda_fast) v(vdda_slow)
 + v(xfast.sleep) v(xfast.rst) v(xslow.sleep) v(xslow.rst)
-tran 10n $&window_end 0 100n
+* Every supply starts at 0, so the run starts from all nodes at 0 (uic) rather than from an
+* operating point with unpowered latches, which converged only by the transient fallback.
+tran 10n $&window_end 0 100n uic
 let from = window_start
 let to = window_end
 

@@ -186,8 +186,9 @@ specification, the plan and the landed files, with numbers worked from the kit's
        transient fallback.
      - minor
      - Both start awake with reset closed, and the operating point converges by gmin
-       stepping.
-     - run logs of linearity and offset at every corner
+       stepping. The powerup bench, whose supplies start at 0, starts from every node at 0.
+     - run logs of linearity, offset and powerup at every corner; no transient-fallback note
+       in ``signoff run``
    * - R6
      - The whole-circuit decks run with a 100 pA current tolerance against a bleed of 4 to
        73 pA.

@@ -111,10 +111,7 @@ def draw():
     for net, layer, x, y in core_block.labels("x", "nl", "tail", "vbn"):
         kit.label(cell, net, layer, x, y)
 
-    # PORT LABELS
-    for net, rects in block.pins.items():
-        layer, rect = rects[0]
-        kit.label(cell, net, layer, *kit.centre(rect))
+    block.label_ports()
     return block
 
 

@@ -154,10 +154,7 @@ def draw():
     for net, layer, x, y in ota_block.labels("nl", "tail"):
         kit.label(cell, net, layer, x, y)
 
-    # PORT LABELS
-    for net, rects in block.pins.items():
-        layer, rect = rects[0]
-        kit.label(cell, net, layer, *kit.centre(rect))
+    block.label_ports()
     return block
 
 

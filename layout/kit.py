@@ -74,6 +74,12 @@ class Block:
         rect(self.cell, layer, x0, y0, x1, y1)
         self.pins.setdefault(net, []).append((layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
 
+    def label_ports(self):
+        """A label on the first rectangle of every pin."""
+        for net, rects in self.pins.items():
+            layer, (x0, y0, x1, y1) = rects[0]
+            label(self.cell, net, layer, (x0 + x1) / 2, (y0 + y1) / 2)
+
 
 def pcell(pcell_name, **params):
     """A kit PCell from KLayout's SG13_dev library, as a gdstk cell.

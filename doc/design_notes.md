@@ -132,6 +132,8 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
   stepping method failed. Both benches now start awake with reset closed. The operating point
   then converges by gmin stepping at every corner and seed (`signoff sim signoff/peakhold.toml
   linearity --corner slow` and `... offset --corner slow`).
+  The powerup bench, whose supplies all start at 0, showed the same note in the whole run; it now
+  starts from every node at 0 (uic), as a chip does, and its rows hold at every corner.
 
 ## Layout
 
