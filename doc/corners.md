@@ -15,8 +15,10 @@ which includes signoff/peakhold.toml and adds four corners:
 Rows that set their own temperatures keep them at a crossing: the loop bench runs at -40, 27 and
 85 C, and sleep and powerup at 85 C. Every figure below comes from `make crossings`, which runs
 `signoff sim records/crossings.toml BENCH --corner CORNER` for each bench and corner, on the
-extracted core and analog and the sequencer as transistors. The function runs were made with
-the clock corners every 0.33 ns of the first stepped clock; the other benches have no clock.
+extracted core and analog and the sequencer as transistors. The function figures are from
+`signoff sim records/crossings.toml function`, which ran all seven corners at once with the
+clock of benches/include/clock.spice; `make crossings` with a clock stepped every 0.33 ns gave
+the same figures within 0.01 mV.
 
 ## Crossing results
 
