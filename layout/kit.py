@@ -50,6 +50,7 @@ VIA_ABOVE = {METAL1: VIA1, METAL2: VIA2, METAL3: VIA3, METAL4: VIA4}
 VIA_SIZE = 0.19
 VIA_SPACE = 0.22
 VIA_MARGIN = 0.06  # metal beyond the cut on every side
+WIRE = 0.4
 
 METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4,
           "Metal5": METAL5, "TopMetal1": TOPMETAL1, "TopMetal2": TOPMETAL2}
@@ -106,8 +107,6 @@ def pcell(pcell_name, **params):
         raise LayoutError(f"{path}: no cell {name}")
     return cells[0]
 
-
-WIRE = 0.4
 
 class Placed:
     """A block placed in a parent cell, with its pins in the parent's coordinates.
@@ -183,13 +182,13 @@ def vias(cell, bottom, top, x0, y0, x1, y1):
     x0, x1 = min(x0, x1), max(x0, x1)
     y0, y1 = min(y0, y1), max(y0, y1)
     levels = STACK[STACK.index(bottom):STACK.index(top) + 1]
+    if x1 - x0 < VIA_SIZE + 2 * VIA_MARGIN or y1 - y0 < VIA_SIZE + 2 * VIA_MARGIN:
+        raise LayoutError(f"via box {x0, y0, x1, y1} is smaller than one cut with its margins")
     for layer in levels:
         rect(cell, layer, x0, y0, x1, y1)
     pitch = VIA_SIZE + VIA_SPACE
-    columns = max(1, int((x1 - x0 - 2 * VIA_MARGIN - VIA_SIZE) / pitch) + 1)
-    rows = max(1, int((y1 - y0 - 2 * VIA_MARGIN - VIA_SIZE) / pitch) + 1)
-    if x1 - x0 < VIA_SIZE + 2 * VIA_MARGIN or y1 - y0 < VIA_SIZE + 2 * VIA_MARGIN:
-        raise LayoutError(f"via box {x0, y0, x1, y1} is smaller than one cut with its margins")
+    columns = int((x1 - x0 - 2 * VIA_MARGIN - VIA_SIZE) / pitch) + 1
+    rows = int((y1 - y0 - 2 * VIA_MARGIN - VIA_SIZE) / pitch) + 1
     left = (x0 + x1) / 2 - ((columns - 1) * pitch + VIA_SIZE) / 2
     low = (y0 + y1) / 2 - ((rows - 1) * pitch + VIA_SIZE) / 2
     for layer in levels[:-1]:
