@@ -7,12 +7,13 @@ FUNCTION_RUN := build/signoff/peakhold.sim.function/spec/function/typical
 
 export TMPDIR ?= /tmp
 
-.PHONY: all function test unit signoff pending gmid clean crossings armed layout rules
+.PHONY: all function test unit signoff pending gmid clean crossings armed layout rules datasheet
 
-all: sequencer layout
+all: sequencer layout model
 
 include mk/sequencer.mk
 include mk/layout.mk
+include mk/model.mk
 
 # MAIN JOB
 # whole circuit at the typical corner, with its plot
@@ -29,6 +30,12 @@ unit:
 
 signoff: all
 	@set -e; for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+# DATASHEET
+# Tables and curves of doc/datasheet.md and the README from the runs of make signoff and the
+# model's records.
+datasheet:
+	$(PYTHON) tools/datasheet.py --runs build/signoff/peakhold build/signoff/core build/signoff/analog --records records
 
 pending:
 	@echo "== signoff/pending"

@@ -46,6 +46,10 @@ meas tran out_large_end find v(out) at=1190u
 let rate_large = (out_large_end - out_large_start) / 80u
 echo "rate_uv_per_us = $&rate_large"
 
+set wr_singlescale
+set wr_vecnames
+wrdata droop_waves.txt v(in) v(out)
+
 * Armed drift at hold from a least-squares line over 200 us to 1000 us after reset opens.
 * The slope is taken from the resampled vector because meas rounds to 7 digits.
 linearize v(xdut.hold)

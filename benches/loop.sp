@@ -56,6 +56,9 @@ foreach current 0.1u 4u
   let margin = 180 + phase_cross
   echo "pm_deg = $&margin"
   echo "crossover at $current (Hz): $&f_cross"
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_{$current}.txt gain_db phase_deg
 
   alter vinject acmag = 0
   alter iprobe acmag = 1

@@ -79,7 +79,9 @@ echo "bias_margin_us = $&bias_margin_us"
 echo "first_pulse_error_mv = $&against_reference"
 echo "first_pulse_error_mv = $&against_peak"
 echo "READY edges (s): $&t_ready $&t_ready2"
-wrdata wake_waves.txt v(in) v(xdut.xanalog.hold) v(out) v(ready)
+set wr_singlescale
+set wr_vecnames
+wrdata wake_waves.txt v(in) v(xdut.xanalog.hold) v(out) v(ready) v(wake) v(xdut.xanalog.xcore_vbn)
 .endc
 
 .end

@@ -88,7 +88,7 @@ signoff/pending.
      - A CLEAR held longer than the CLEAR state re-entered CLEAR after one READY cycle.
      - minor
      - CLEAR acts on its synchronised rising edge.
-     - pending: logic bench case with CLEAR held for 100 cycles
+     - logic bench, CLEAR held for 100 cycles
 
 Second review
 -------------
@@ -130,7 +130,7 @@ the shortest run that shows it, at the typical corner unless the row says otherw
      - minor
      - Handshake defined: CLEAR is raised while READY is high and kept high until READY falls,
        then the user waits for READY to rise. READY falls on the edge that enters CLEAR.
-     - README port description; the logic bench case is pending with the logic bench
+     - README port description; logic bench, handshake case
 
 Review of the first landing
 ---------------------------

@@ -20,3 +20,6 @@ opt_clean -purge
 check -assert
 stat -liberty $liberty
 write_json $output
+if {[info exists ::env(SEQUENCER_VERILOG)]} {
+    write_verilog -noattr $::env(SEQUENCER_VERILOG)
+}

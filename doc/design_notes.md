@@ -162,3 +162,33 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
   estimated, and nl 12.7 fF against 2 fF, most of it the load's gate poly over its n-well. The
   extracted core keeps 56.2 deg of phase margin at its worst (fast, 27 C), with 31.0 to 31.6 fF
   on x (`signoff sim signoff/core.toml loop`).
+
+## Model
+
+Figures in this part come from `signoff sim signoff/peakhold.toml model` on the extracted core and
+analog, and from runs of model/fit.py on the same folders.
+
+- **A linear second pole overshoots.** The first model carried the rectifier node as a pole of its
+  own, placed from the loop bench's crossover and phase margin (6.2 MHz at typical, gm 59 uS,
+  2.2 pF). It held 1 V pulses 2.2 mV high where the transistors hold them 3.4 mV low, 5.5 mV apart
+  at OUT. The real node is not linear: near the peak its diode runs in subthreshold and turns off
+  within a few tens of millivolts, so the charge left on it does not ring into hold. The model is
+  now a single-pole loop whose bandwidth is the measured crossover (3.68 MHz at typical), which
+  puts the hold capacitance that the loop sees at gm / (2 pi f) = 2.57 pF. Agreement is 0.74 mV
+  at typical (0.62 to 1.68 mV in the 85 C runs of each corner).
+- **A clipped exponent limited the charge current.** The soft rectifier was first written as
+  ln(1 + exp(min(v / vs, 80))), which caps the current at 80 gm vs (0.5 uA) and held a 1 V pulse
+  640 mV low. It is now max(v, 0) + vs ln(1 + exp(-|v| / vs)), which has no growing exponent.
+- **DC leakage reads low after a capture.** With hold forced from an operating point, hold leaks
+  29 pA at 2.3 V (fast, 85 C), but 47 pA 10 us after a step from the baseline and 41 pA after
+  190 us. The step lifts the bleed mirror's gate node by about 17 mV through the outputs' overlap,
+  and that node relaxes over milliseconds. The model's leakage is now taken over 10 us to 90 us
+  after a step, as the droop bench reads it, and the model's droop at fast moved from -12.3 to
+  -18.8 uV/us (transistors -23.0).
+- **Model-moving fault.** The planted fault must fail a row judged on the model. Three slips were
+  tried at fast and 85 C on the extract. The five bleed outputs at L = 0.8 um in place of 8 um
+  (1:50 by W/L) raised the model's droop only to -47 uV/us, since the short devices' threshold
+  rises and the current grows about fourfold. The same outputs at 0.45 um did not pass LVS as
+  drawn. The bleed replica at the kit's shortest hv PMOS length, 0.4 um, raised it to
+  -108 uV/us, over the droop limit, and is the planted fault replica_short. Its margin is 8%.
+
