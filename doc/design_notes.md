@@ -18,6 +18,22 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
   above IN within 100 us. The last millivolts are supplied by a rectifier in deep subthreshold
   against the bleed, so hold keeps rising slowly for milliseconds at tt and ss (85 C). The armed
   drift row of DR2 (at most 0 uV/us) is therefore unmet and stays on signoff/pending.
+- **Armed drift, three attempts.** DR2's own row asks that hold does not rise while armed at
+  85 C (least-squares slope over 200 us to 1 ms after reset opens). Each attempt was run on the
+  schematic with `signoff sim signoff/peakhold.toml droop --schematic --at temp=85`, where the
+  present design reads +2.46 (typical), +2.30 (slow) and +0.002 uV/us (fast).
+  1. A 1:10 bleed mirror settles the armed level faster but breaks the droop limit at fast
+     (-127 uV/us on a 1 V capture).
+  2. A 1:7 bleed (the two dummy rows wired as outputs) gives +1.54, +1.96 and +0.0001 uV/us, with
+     the droop at fast at -86 uV/us. The drift falls by about a third for a 40% stronger bleed, so
+     the ratio that the droop limit leaves cannot bring it to zero.
+  3. A 10 fF capacitor from the rst shifter's complement to hold lifts hold at the opening of
+     reset, so hold approaches its armed level from above: -1.30, -0.015 and -2.18 uV/us, which
+     meets the row. It does so by starting hold 12.1 mV above IN (2.2 mV without it) and leaving
+     it 10.7 mV above IN after 1 ms (6.7 mV without it), which hides small pulses that the
+     present design captures. It was not taken.
+  The row stays unmet with the present design's figures on the extracted path (+3.33, +2.26 and
+  +1.54 uV/us, droop bench in the whole run).
 - **.meas rounds to seven digits.** A two-point slope of the armed hold level read exactly zero.
   The droop bench now fits a least-squares line to the resampled full-precision vector.
 
