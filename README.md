@@ -29,7 +29,8 @@ state, as section III.A of the same paper demands.
 ## Results
 
 Every figure below comes from one `signoff run` of each configuration (peakhold, core and
-analog), the runs that `make test` makes. core and analog are drawn: their rows run on Magic's
+analog), the runs that `make test` makes. `.ci/run` on a clean clone took 20 minutes on 8 cores
+and gave the same values. core and analog are drawn: their rows run on Magic's
 extraction of the layout, and every analog-path bench of signoff/peakhold.toml runs on the
 extracted analog cell (extracted core for the loop bench). The sequencer is not drawn, so the
 whole-circuit benches (function and wake) run its gate netlist as schematic transistors beside
