@@ -2,7 +2,6 @@ import argparse
 import csv
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,9 +14,6 @@ import fit  # noqa: E402
 import inl  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
-CYCLE_US = 5.5
-FIRST_US = 1.6
-SAMPLE_DELAY_US = 2.2
 RESET_DELAY_US = 4.5
 RESET_WIDTH_US = 0.5
 
@@ -45,14 +41,14 @@ def header_lines(command):
 
 def pulse_deck(fit_folder, amplitudes, name, folder):
     """A model deck with one 1 us pulse a cycle, reset after each capture."""
-    starts = [FIRST_US + CYCLE_US * k for k in range(len(amplitudes))]
+    starts = [fit.FIRST_US + fit.CYCLE_US * k for k in range(len(amplitudes))]
     terms = " + ".join(f"{a / 1000.0:.6f} * shaped(time, {s:.3f}u, 1u)" for a, s in zip(amplitudes, starts))
     points = ["0 {vddl}", "1.1u {vddl}", "1.101u 0"]
     for start in starts:
         on = start + RESET_DELAY_US
         points += [f"{on:.3f}u 0", f"{on + 0.001:.3f}u {{vddl}}",
                    f"{on + RESET_WIDTH_US:.3f}u {{vddl}}", f"{on + RESET_WIDTH_US + 0.001:.3f}u 0"]
-    end = starts[-1] + CYCLE_US
+    end = starts[-1] + fit.CYCLE_US
     lines = [f"* model record: {name}",
              f".include {fit_folder / 'header.spice'}",
              f".include {ROOT / 'benches' / 'include' / 'fixture.spice'}",
@@ -67,7 +63,7 @@ def pulse_deck(fit_folder, amplitudes, name, folder):
              "wrdata waves.txt v(in) v(hold) v(out)", ".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    return deck, [(a, s * 1e-6, (s + SAMPLE_DELAY_US) * 1e-6) for a, s in zip(amplitudes, starts)]
+    return deck, [(a, s * 1e-6, (s + fit.SAMPLE_DELAY_US) * 1e-6) for a, s in zip(amplitudes, starts)]
 
 
 def run_pulses(fit_folder, amplitudes, name, folder):
@@ -83,14 +79,8 @@ def run_pulses(fit_folder, amplitudes, name, folder):
 
 def hold_noise(fit_folder, folder):
     """rms noise at hold of the tracking core, from .noise with the sparse solver."""
-    lines = [f"* model record: noise at hold",
-             f".include {fit_folder / 'header.spice'}",
-             f".include {fit_folder / 'cells.spice'}",
-             f".include {ROOT / 'benches' / 'include' / 'fixture.spice'}",
-             f".include {DECKS / 'noise.sp'}",
-             ".end"]
-    deck = folder / "noise.sp"
-    deck.write_text("\n".join(lines) + "\n")
+    deck = fit.compose(folder, "noise", [DECKS / "noise.sp"], fit_folder / "header.spice",
+                       fit_folder / "cells.spice")
     return read_noise(fit.simulate(folder, deck))
 
 
@@ -152,11 +142,10 @@ def main():
         step = (SWEEP_LAST_MV - SWEEP_FIRST_MV) / (SWEEP_POINTS - 1)
         amplitudes = [SWEEP_FIRST_MV + k * step for k in range(SWEEP_POINTS)]
         sweep = sweep_rows(run_pulses(args.fit, amplitudes, "sweep", args.work))
-        fitted = [(a, out) for a, peak, hold, out, _ in sweep if a >= inl.FIT_MIN_AMPLITUDE_MV]
-        gain, offset = inl.fit_line([r[1] for r in sweep if r[0] >= inl.FIT_MIN_AMPLITUDE_MV],
-                                    [out for _, out in fitted])
-        sweep_inl = inl.inl_mv([r[1] for r in sweep if r[0] >= inl.FIT_MIN_AMPLITUDE_MV],
-                               [out for _, out in fitted])
+        peaks = [peak for a, peak, _, _, _ in sweep if a >= inl.FIT_MIN_AMPLITUDE_MV]
+        outs = [out for a, _, _, out, _ in sweep if a >= inl.FIT_MIN_AMPLITUDE_MV]
+        gain, offset = inl.fit_line(peaks, outs)
+        sweep_inl = inl.inl_mv(peaks, outs)
         if "sweep" in args.what:
             write_csv(args.out / "linearity_sweep.csv", command,
                       [f"# {SWEEP_POINTS} amplitudes from {SWEEP_FIRST_MV:g} to {SWEEP_LAST_MV:g} mV, 1 us peaking; "
