@@ -207,4 +207,9 @@ analog, and from runs of model/fit.py on the same folders.
   rises and the current grows about fourfold. The same outputs at 0.45 um did not pass LVS as
   drawn. The bleed replica at the kit's shortest hv PMOS length, 0.4 um, raised it to
   -108 uV/us, over the droop limit, and is the planted fault replica_short. Its margin is 8%.
-
+- **reset undoes alter.** In the held-state deck the full-steer point read -29 pA, the rectifier
+  off, because `reset` after `alterparam` restored the input source that `alter` had raised. The
+  deck now alters the source after the reset.
+- **Spectrum bins wider than the noise.** The first spectrum used 0.5 mV bins against 70 uV of
+  noise, so each line fell into one or two bins, and a 500-pulse deck took six minutes because
+  its input sums every pulse at every step. The bins are now 20 uV and a deck carries 100 pulses.
