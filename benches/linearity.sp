@@ -4,16 +4,16 @@
 
 .param trelease = 1.1u
 .param tpk = 1u
-* one capture every 5.5 us: pulse, sample 1.2 us after the peak, reset 4.5 us after the start
-* so the tail of the last pulse is down to 0.2% when reset opens
+* one capture every 5.5 us: the sample 2.5 us after the peak, where the ADC reads (IN within 0.7 %
+* of the pulse), then reset closed for 0.5 us, so IN is within 0.12 % when reset opens again
 .param tcycle = 5.5u
 .param t1 = 1.6u
 .param t2 = {t1 + tcycle} t3 = {t1 + 2 * tcycle} t4 = {t1 + 3 * tcycle} t5 = {t1 + 4 * tcycle}
 .param t6 = {t1 + 5 * tcycle} t7 = {t1 + 6 * tcycle} t8 = {t1 + 7 * tcycle}
 .param a1 = 0.02 a2 = 0.05 a3 = 0.1 a4 = 0.2 a5 = 0.4 a6 = 0.6 a7 = 0.8 a8 = 1.0
-.param treset = 4.5u
+.param tsample = {tpk + 2.5u}
+.param treset = {tsample + 0.1u}
 .param twidth = 0.5u
-.param tsample = 2.2u
 .csparam first = {t1} cycle = {tcycle} sample_delay = {tsample}
 
 * SUPPLIES AND BIAS

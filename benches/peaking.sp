@@ -4,6 +4,9 @@
 
 .param amp = 0.5
 .param t_first = 3u t_second = 9u
+* each capture read 2.5 us after its input peak, where the ADC reads
+.param read_first = {t_first + 1u + 2.5u} read_second = {t_second + 0.5u + 2.5u}
+.csparam read_first = {read_first} read_second = {read_second} t_first = {t_first} t_second = {t_second}
 
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
@@ -28,12 +31,12 @@ xadc out 0 adc_load
 .control
 set num_threads=1
 save v(in) v(xdut.hold)
-tran 2n 12u 0 10n
+tran 2n 12.2u 0 10n
 
-meas tran peak_long max v(in) from=3u to=6u
-meas tran held_long find v(xdut.hold) at=6u
-meas tran peak_short max v(in) from=9u to=11.5u
-meas tran held_short find v(xdut.hold) at=11.5u
+meas tran peak_long max v(in) from=$&t_first to=$&read_first
+meas tran held_long find v(xdut.hold) at=$&read_first
+meas tran peak_short max v(in) from=$&t_second to=$&read_second
+meas tran held_short find v(xdut.hold) at=$&read_second
 
 let shift = abs(held_short - held_long) * 1000
 let error_long = (held_long - peak_long) * 1000
