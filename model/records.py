@@ -14,8 +14,6 @@ import fit  # noqa: E402
 import inl  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
-RESET_DELAY_US = 4.5
-RESET_WIDTH_US = 0.5
 
 # SWEEP
 SWEEP_POINTS = 100
@@ -39,48 +37,33 @@ def header_lines(command):
 
 # DECKS
 
+def pulse_train(amplitudes):
+    return [(amplitude, fit.PEAKING_US) for amplitude in amplitudes]
+
+
 def pulse_deck(fit_folder, amplitudes, name, folder):
-    """A model deck with one 1 us pulse a cycle, reset after each capture."""
-    starts = [fit.FIRST_US + fit.CYCLE_US * k for k in range(len(amplitudes))]
-    terms = " + ".join(f"{a / 1000.0:.6f} * shaped(time, {s:.3f}u, 1u)" for a, s in zip(amplitudes, starts))
-    points = ["0 {vddl}", "1.1u {vddl}", "1.101u 0"]
-    for start in starts:
-        on = start + RESET_DELAY_US
-        points += [f"{on:.3f}u 0", f"{on + 0.001:.3f}u {{vddl}}",
-                   f"{on + RESET_WIDTH_US:.3f}u {{vddl}}", f"{on + RESET_WIDTH_US + 0.001:.3f}u 0"]
-    end = starts[-1] + fit.CYCLE_US
-    lines = [f"* model record: {name}",
-             f".include {fit_folder / 'header.spice'}",
-             f".include {ROOT / 'benches' / 'include' / 'fixture.spice'}",
-             f".include {fit_folder / 'model_params.sp'}",
-             "vdda vdda 0 {vdd}", "vddl vddl 0 {vddl}", "vbase vbase 0 1.3",
-             "vrst rst_src 0 pwl(" + " ".join(points) + ")", "rrst rst_src rst_in 200",
-             "bpulse in_src 0 v = 1.3 + " + terms, "rin in_src in 2k",
-             "ndut in hold out vbase rst_in 0 peakhold_fit",
-             "xadc out 0 adc_load",
-             ".control", "set num_threads=1", "save v(in) v(hold) v(out)",
-             f"tran 5n {end:.3f}u 0 5n", "set wr_singlescale", "set wr_vecnames",
-             "wrdata waves.txt v(in) v(hold) v(out)", ".endc", ".end"]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck, [(a, s * 1e-6, (s + fit.SAMPLE_DELAY_US) * 1e-6) for a, s in zip(amplitudes, starts)]
+    """A model deck with one 1 us pulse a cycle, read and reset on the model bench's schedule."""
+    train = pulse_train(amplitudes)
+    includes = [fit_folder / "header.spice", fit.FIXTURE]
+    deck = fit.pulse_deck(folder, name, includes, train, fit.LOADS + fit.model_dut(fit_folder / "model_params.sp"),
+                          ["v(in)", "v(hold)", "v(out)"])
+    return deck, fit.schedule(train)
 
 
 def run_pulses(fit_folder, amplitudes, name, folder):
-    deck, schedule = pulse_deck(fit_folder, amplitudes, name, folder)
+    deck, _ = pulse_deck(fit_folder, amplitudes, name, folder)
     fit.simulate(folder, deck)
     try:
         waves = inl.read_waves(folder / "waves.txt", ["v(in)", "v(hold)", "v(out)"])
-        points = inl.captures(schedule, waves, "v(in)", ["v(hold)", "v(out)"])
     except (OSError, inl.InlError) as exc:
         raise fit.FitError(f"{name}: {exc}") from exc
-    return [(a, peak, held["v(hold)"], held["v(out)"]) for a, peak, held in points]
+    return fit.captures_of(waves, pulse_train(amplitudes), "v(in)", "v(hold)", "v(out)")
 
 
 def hold_noise(fit_folder, folder):
     """rms noise at hold of the tracking core, from .noise with the sparse solver."""
     deck = fit.compose(folder, "noise", [DECKS / "noise.sp"], fit_folder / "header.spice",
-                       fit_folder / "cells.spice")
+                       fit_folder / "cells.spice", {"charging": fit.CHARGING_A})
     return read_noise(fit.simulate(folder, deck))
 
 

@@ -41,8 +41,10 @@ def test_sweep_error_is_hold_minus_peak_in_mv():
 
 def test_pulse_deck_schedule(tmp_path):
     deck, schedule = records.pulse_deck(tmp_path, [50.0, 1000.0], "two", tmp_path)
-    assert schedule[0] == (50.0, pytest.approx(1.6e-6), pytest.approx(3.8e-6))
-    assert schedule[1] == (1000.0, pytest.approx(7.1e-6), pytest.approx(9.3e-6))
+    assert schedule[0] == (50.0, pytest.approx(1.6e-6), pytest.approx(5.1e-6))
+    assert schedule[1] == (1000.0, pytest.approx(7.1e-6), pytest.approx(10.6e-6))
     text = deck.read_text()
     assert "0.050000 * shaped(time, 1.600u, 1u)" in text
     assert "1.000000 * shaped(time, 7.100u, 1u)" in text
+    assert "ndut in hold out vbase rst_in 0 peakhold_fit" in text
+    assert f".include {tmp_path / 'model_params.sp'}" in text

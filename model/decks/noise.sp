@@ -1,5 +1,5 @@
 * NOISE AT HOLD
-* The core tracks a 1.8 V input with 0.1 uA of charging current, as near the peak of a pulse.
+* The core tracks a 1.8 V input with the model fit's charging current, as near the peak of a pulse.
 * The source resistor is noiseless, so the figure is the macro's own. Run with the sparse solver.
 
 vdda vdda 0 {vdd}
@@ -12,7 +12,7 @@ vrst rst 0 0
 
 vin in_src 0 dc 1.8 ac 1
 rin in_src in 2k noisy=0
-icharge hold 0 0.1u
+icharge hold 0 {charging}
 
 xcore vdda 0 ibias vbase in hold hold out sleep sleepb rst core
 xadc out 0 adc_load

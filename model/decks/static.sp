@@ -1,5 +1,6 @@
 * STATIC TRANSFER
-* Loop closed at DC with a charging current drawn from hold, at two input levels and two currents.
+* Loop closed at DC with the charging current of the gain deck drawn from hold, at three input
+* levels over the held range.
 
 vdda vdda 0 {vdd}
 vbase vbase 0 1.3
@@ -12,20 +13,17 @@ vrst rst 0 0
 
 vin in_src 0 1.5
 rin in_src in 2k
-icharge hold 0 0.1u
+icharge hold 0 {charging}
 
 xcore vdda 0 ibias vbase in hold hold out sleep sleepb rst core
 xadc out 0 adc_load
 
 .control
 set num_threads=1
-foreach level 1.5 2.1
-  foreach current 1e-7 1e-6
-    alter vin dc = $level
-    alter icharge dc = $current
-    op
-    let error = v(in) - v(hold)
-    echo "static $level $current $&error"
-  end
+foreach level 1.5 1.8 2.1
+  alter vin dc = $level
+  op
+  let error = v(in) - v(hold)
+  echo "static $level $&error"
 end
 .endc
