@@ -5,13 +5,19 @@
 .include cells/peakhold.spice
 .include build/rtl/sequencer.spice
 
-* READY rises near 2.24 us and again near 6.05 us after the CLEAR. The 500 mV pulse follows the
-* 50 mV one in the same READY window, after the 50 mV capture has been read.
+* READY rises near 2.23 us and again near 10.58 us after the CLEAR. Every capture is read 2.5 us
+* after its input peak, when IN is back within 1 % of the pulse. The 500 mV pulse starts once the
+* 50 mV capture has been read, in the same READY window.
 .param twake = 0.1u
-.param tp1 = 2.35u tp2 = 3.6u tp3 = 6.15u
-.param tclear = 4.9u
+.param tpk = 1u tread = 2.5u
+.param tp1 = 2.35u tp2 = 5.9u tp3 = 10.7u
+.param tclear = 9.45u
 .param amp1 = 0.05 amp2 = 0.5 amp3 = 1.0
-.param tpk = 1u
+.param tr1 = {tp1 + tpk + tread} tr2 = {tp2 + tpk + tread} tr3 = {tp3 + tpk + tread}
+.param tstop = {tr3 + 50n}
+.csparam tr1 = {tr1} tr2 = {tr2} tr3 = {tr3} tstop = {tstop} tpk = {tpk}
+.csparam tp1 = {tp1} tp2 = {tp2} tp3 = {tp3}
+.csparam amp1 = {amp1} amp2 = {amp2} amp3 = {amp3}
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -44,40 +50,74 @@ cready ready 0 5f
 .control
 set num_threads=1
 save v(vdda) v(in) v(out) v(ready) v(xdut.xanalog.hold) v(xdut.xanalog.xcore_x) v(xdut.xanalog.xcore_xota_nl) i(vdda) i(vibias)
-tran 2n 7.5u 0 10n
+tran 2n $&tstop 0 10n
 
-* capture 1: 50 mV, read before the 500 mV pulse rises
-meas tran peak1 max v(in) from=3.0u to=3.6u
-meas tran held1 find v(xdut.xanalog.hold) at=3.6u
-meas tran loadend1 find v(xdut.xanalog.xcore_xota_nl) at=3.3u
-meas tran xend1 find v(xdut.xanalog.xcore_x) at=3.3u
-* capture 2: 500 mV on the tail of the first
-meas tran peak2 max v(in) from=4.2u to=4.88u
-meas tran held2 find v(xdut.xanalog.hold) at=4.88u
-meas tran loadend2 find v(xdut.xanalog.xcore_xota_nl) at=4.55u
-meas tran xend2 find v(xdut.xanalog.xcore_x) at=4.55u
-* capture 3: 1 V after the CLEAR
-meas tran peak3 max v(in) from=6.8u to=7.43u
-meas tran held3 find v(xdut.xanalog.hold) at=7.43u
-meas tran loadend3 find v(xdut.xanalog.xcore_xota_nl) at=7.1u
-meas tran xend3 find v(xdut.xanalog.xcore_x) at=7.1u
 meas tran t_ready when v(ready) = 0.6 rise=1
 meas tran t_ready2 when v(ready) = 0.6 rise=2
 
+* follower reference: OUT with reset holding hold at VBASE, 50 ns before each READY
+let tref1 = t_ready - 50n
+let tref2 = t_ready2 - 50n
+meas tran outref1 find v(out) at=$&tref1
+meas tran holdref1 find v(xdut.xanalog.hold) at=$&tref1
+meas tran outref2 find v(out) at=$&tref2
+meas tran holdref2 find v(xdut.xanalog.hold) at=$&tref2
+
+* capture 1: 50 mV, read before the 500 mV pulse starts
+let tend1 = tp1 + tpk - 50n
+meas tran peak1 max v(in) from=$&tp1 to=$&tr1
+meas tran held1 find v(xdut.xanalog.hold) at=$&tr1
+meas tran out1 find v(out) at=$&tr1
+meas tran loadend1 find v(xdut.xanalog.xcore_xota_nl) at=$&tend1
+meas tran xend1 find v(xdut.xanalog.xcore_x) at=$&tend1
+
+* capture 2: 500 mV in the same READY window
+let tend2 = tp2 + tpk - 50n
+meas tran peak2 max v(in) from=$&tp2 to=$&tr2
+meas tran held2 find v(xdut.xanalog.hold) at=$&tr2
+meas tran out2 find v(out) at=$&tr2
+meas tran loadend2 find v(xdut.xanalog.xcore_xota_nl) at=$&tend2
+meas tran xend2 find v(xdut.xanalog.xcore_x) at=$&tend2
+
+* capture 3: 1 V after the CLEAR
+let tend3 = tp3 + tpk - 50n
+meas tran peak3 max v(in) from=$&tp3 to=$&tr3
+meas tran held3 find v(xdut.xanalog.hold) at=$&tr3
+meas tran out3 find v(out) at=$&tr3
+meas tran loadend3 find v(xdut.xanalog.xcore_xota_nl) at=$&tend3
+meas tran xend3 find v(xdut.xanalog.xcore_x) at=$&tend3
+
+* IN left over at each read, as a share of its pulse
+meas tran inread1 find v(in) at=$&tr1
+meas tran inread2 find v(in) at=$&tr2
+meas tran inread3 find v(in) at=$&tr3
+
 * supply and bias input, from the first READY to the end
-meas tran idda avg i(vdda) from=t_ready to=7.5u
-meas tran vsupply avg v(vdda) from=t_ready to=7.5u
-meas tran ibias_avg avg i(vibias) from=t_ready to=7.5u
+meas tran idda avg i(vdda) from=t_ready to=$&tstop
+meas tran vsupply avg v(vdda) from=t_ready to=$&tstop
+meas tran ibias_avg avg i(vibias) from=t_ready to=$&tstop
 
 let error1 = abs(held1 - peak1) * 1000
 let error2 = abs(held2 - peak2) * 1000
 let error3 = abs(held3 - peak3) * 1000
+* the ADC sees the pulse as OUT above its own baseline level, which stands for VBASE
+let out_error1 = abs(out1 - outref1 - (peak1 - 1.3)) * 1000
+let out_error2 = abs(out2 - outref1 - (peak2 - 1.3)) * 1000
+let out_error3 = abs(out3 - outref2 - (peak3 - 1.3)) * 1000
 let power = (-idda * vsupply + ibias_avg * 3.3) * 1e6
+let left1 = (inread1 - 1.3) / amp1 * 100
+let left2 = (inread2 - 1.3) / amp2 * 100
+let left3 = (inread3 - 1.3) / amp3 * 100
 echo "capture_error_mv = $&error1"
 echo "capture_error_mv = $&error2"
 echo "capture_error_mv = $&error3"
+echo "out_error_mv = $&out_error1"
+echo "out_error_mv = $&out_error2"
+echo "out_error_mv = $&out_error3"
 echo "active_power_uw = $&power"
 echo "READY edges (s): $&t_ready $&t_ready2"
+echo "follower reference, OUT and hold before each READY (V): $&outref1 $&holdref1 $&outref2 $&holdref2"
+echo "IN above baseline at each read (% of the pulse): $&left1 $&left2 $&left3"
 echo "x node at the end of charging (V): $&xend1 $&xend2 $&xend3"
 echo "load diode node at the end of charging (V): $&loadend1 $&loadend2 $&loadend3"
 wrdata function_waves.txt v(in) v(xdut.xanalog.hold) v(out) v(ready)

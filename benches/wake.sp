@@ -6,12 +6,17 @@
 .include build/rtl/sequencer.spice
 
 .param twake = 0.3u
-* READY edges of this stimulus: after wake, and after the CLEAR at tclear
-.param tready1 = 2.4258u tready2 = 5.6258u
-.param tclear = 4.5u
+* READY edges of this stimulus: after wake, and after the CLEAR at tclear, which comes once the
+* first capture has been read
+.param tready1 = 2.4258u tready2 = 7.0758u
+.param tclear = 5.95u
 * a pulse that peaks while reset is still closed, 0.5 us before READY
 .param early_amp = 0.8 early_tpk = 0.5u
 .param amp = 0.5 tpk = 1u
+* both captures read 2.5 us after their input peaks, where the ADC reads
+.param tread1 = {tready1 + tpk + 2.5u} tread2 = {tready2 + tpk + 2.5u}
+.param tstop = {tread2 + 50n}
+.csparam tread1 = {tread1} tread2 = {tread2} tstop = {tstop} tclear = {tclear} tready1 = {tready1} tready2 = {tready2}
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -45,7 +50,7 @@ cready ready 0 5f
 .control
 set num_threads=1
 save v(wake) v(ready) v(in) v(xdut.xanalog.hold) v(xdut.xanalog.xcore_vbn) v(out)
-tran 2n 7.7u 0 10n
+tran 2n $&tstop 0 10n
 
 * wake-up
 meas tran t_wake when v(wake) = 0.6 rise=1
@@ -55,7 +60,9 @@ let ready_us = (t_ready - t_wake) * 1e6
 
 * bias settled: vbn within 0.5 mV of its settled value, under 1% of the unit current at gm/ID 13
 * The settled value is taken in the quiet SETTLE state after the CLEAR.
-meas tran vbn_final avg v(xdut.xanalog.xcore_vbn) from=5.1u to=5.6u
+let settle_from = tclear + 0.6u
+let settle_to = tclear + 1.1u
+meas tran vbn_final avg v(xdut.xanalog.xcore_vbn) from=$&settle_from to=$&settle_to
 let vbn = v(xdut.xanalog.xcore_vbn)
 let outside = abs(vbn - vbn_final) gt 0.5m
 let before_ready = time lt t_ready
@@ -63,14 +70,17 @@ let t_bias = vecmax(time * outside * before_ready)
 * still outside the band at READY: the settling time is the last excursion before the settled window
 meas tran vbn_ready find v(xdut.xanalog.xcore_vbn) at=$&t_ready
 if abs(vbn_ready - vbn_final) > 0.5m
-  let t_bias = vecmax(time * outside * (time lt 5.1u))
+  let t_bias = vecmax(time * outside * (time lt settle_from))
 end
 let bias_margin_us = (t_ready - t_bias) * 1e6
 
 * first pulse after READY, and the same pulse after a CLEAR and READY sequence
-meas tran peak1 max v(in) from=2.93u to=4.4u
-meas tran held1 find v(xdut.xanalog.hold) at=4.4u
-meas tran held2 find v(xdut.xanalog.hold) at=7.6u
+* The first window opens 0.5 us after READY, past the early pulse's tail.
+let first_from = tready1 + 0.5u
+meas tran peak1 max v(in) from=$&first_from to=$&tread1
+meas tran held1 find v(xdut.xanalog.hold) at=$&tread1
+meas tran peak2 max v(in) from=$&tready2 to=$&tread2
+meas tran held2 find v(xdut.xanalog.hold) at=$&tread2
 let against_reference = abs(held1 - held2) * 1000
 let against_peak = abs(held1 - peak1) * 1000
 
@@ -79,6 +89,7 @@ echo "bias_margin_us = $&bias_margin_us"
 echo "first_pulse_error_mv = $&against_reference"
 echo "first_pulse_error_mv = $&against_peak"
 echo "READY edges (s): $&t_ready $&t_ready2"
+echo "input peaks of the first and the reference pulse (V): $&peak1 $&peak2"
 set wr_singlescale
 set wr_vecnames
 wrdata wake_waves.txt v(in) v(xdut.xanalog.hold) v(out) v(ready) v(wake) v(xdut.xanalog.xcore_vbn)
