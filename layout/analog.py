@@ -11,7 +11,6 @@ import level_shifter
 CHANNEL = 7.0     # between the shifters and the core, for the strap and the control wires
 EDGE = 3.0        # left of the shifters, for the input wires
 SPLIT = 1.0       # between the two shifters' substrate ties
-STRAP_X = -1.25   # fb strap, Metal3
 
 
 def draw():
@@ -85,13 +84,12 @@ def draw():
     kit.hwire(cell, kit.METAL4, jog - 0.2, target[2], kit.centre(target)[1])
 
     # FB STRAP
-    # closes the peak-detect loop: the core's hold band up to its fb input
+    # closes the peak-detect loop: the core's fb corner down onto its hold band
     _, hold = core_block.pin("hold")
     _, fb = core_block.pin("fb")
-    kit.hwire(cell, kit.METAL3, STRAP_X - 0.2, hold[2], kit.centre(hold)[1], width=0.8)
-    kit.vwire(cell, kit.METAL3, STRAP_X, kit.centre(hold)[1], kit.centre(fb)[1] + 0.2)
-    kit.hwire(cell, kit.METAL2, STRAP_X - 0.2, fb[2], kit.centre(fb)[1])
-    kit.via_at(cell, kit.METAL2, kit.METAL3, STRAP_X, kit.centre(fb)[1], size=0.4)
+    strap_x, hold_y = kit.centre(fb)[0], kit.centre(hold)[1]
+    kit.rect(cell, kit.METAL4, fb[0], hold_y, fb[2], fb[1])
+    kit.vias(cell, kit.METAL3, kit.METAL4, strap_x - 0.3, hold_y - 0.3, strap_x + 0.3, hold_y + 0.3)
 
     # PORTS
     _, pin = core_block.pin("in")

@@ -18,6 +18,7 @@ TOP_RAIL = (42.0, 44.0)   # vdda on Metal3 above the row
 VBN_BAND = 39.8           # vbn on Metal4 above the row
 HOLD_BAND = -2.0          # hold on Metal3 between the row and the array
 RST_BAND = -3.4           # rst on Metal4 below the hold band
+FB_END = -1.0             # fb stops 0.6 um above the hold band
 
 
 def draw():
@@ -85,7 +86,10 @@ def draw():
 
     # HOLD
     # a Metal3 band between the row and the array joins the rectifier output, the array's top
-    # plates, the follower gate and the reset switch, and runs out to the left edge for the strap
+    # plates, the follower gate and the reset switch, and ends under the OTA's fb corner, where
+    # analog draws the strap
+    _, ota_fb = ota_block.pin("fb")
+    fb_x = kit.centre(ota_fb)[0]
     _, rect_hold = rect_block.pin("hold")
     hold_x = kit.centre(rect_hold)[0]
     kit.via_at(cell, kit.METAL2, kit.METAL3, hold_x, kit.centre(rect_hold)[1], size=0.4)
@@ -101,8 +105,12 @@ def draw():
     kit.hwire(cell, kit.METAL2, reset_x - 0.25, reset_hold[2], kit.centre(reset_hold)[1], width=0.3)
     kit.via_at(cell, kit.METAL2, kit.METAL3, reset_x, kit.centre(reset_hold)[1])
     kit.vwire(cell, kit.METAL3, reset_x, HOLD_BAND, kit.centre(reset_hold)[1])
-    kit.hwire(cell, kit.METAL3, 0.0, reset_x + 0.2, HOLD_BAND, width=0.8)
-    block.pin("hold", kit.METAL3, 0.0, HOLD_BAND - 0.4, 0.8, HOLD_BAND + 0.4)
+    kit.hwire(cell, kit.METAL3, fb_x - 0.4, reset_x + 0.2, HOLD_BAND, width=0.8)
+    block.pin("hold", kit.METAL3, fb_x - 0.4, HOLD_BAND - 0.4, fb_x + 0.4, HOLD_BAND + 0.4)
+
+    # FB
+    # down from the OTA's corner to stop short of the hold band
+    block.pin("fb", kit.METAL4, ota_fb[0], FB_END, ota_fb[2], ota_fb[1])
 
     # RST
     # from the reset switch's gate round the right end and back along Metal4 to the left edge
@@ -129,11 +137,10 @@ def draw():
     block.pin("out", kit.METAL4, right - 0.8, kit.centre(follower_out)[1] - kit.WIRE / 2, right,
               kit.centre(follower_out)[1] + kit.WIRE / 2)
 
-    # IN AND FB
-    # over the bias block to the left edge
-    for net in ("in", "fb"):
-        _, pin = ota_block.pin(net)
-        block.pin(net, kit.METAL2, 0.0, pin[1], pin[2], pin[3])
+    # IN
+    # alone over the bias block to the left edge
+    _, pin = ota_block.pin("in")
+    block.pin("in", kit.METAL2, 0.0, pin[1], pin[2], pin[3])
 
     # SLEEP AND SLEEPB
     for net in ("sleep", "sleepb"):

@@ -86,7 +86,8 @@ def place(cell, device, fingers):
 
 # FLOORPLAN
 # From the bottom: vss strap, tail unit pair, pair row 2, pair row 1, load mirror, vdda strap.
-# Pins fb, in and vbn leave on the left; x leaves on the right at the load, towards the rectifier.
+# Pins in and vbn leave on the left, fb at the bottom right corner, and x on the right at the load,
+# towards the rectifier.
 
 PAIR_X = 3.3
 TAIL_Y = 2.0
@@ -96,7 +97,10 @@ LOAD_Y = 28.6
 RIGHT = 20.0
 TOP = 37.2
 X_EXIT_Y = 29.6
-FB_RISER, IN_RISER = 0.5, 1.2
+IN_RISER = 0.6
+FB_RISER = 19.5          # right edge, over the substrate tie
+FB_FOOT = 0.5            # fb along the bottom edge, over the vss strap
+SHIELD = 0.6             # vss Metal3 under the fb drop
 TIE_LEFT, TIE_RIGHT = 1.8, 18.58
 
 
@@ -124,32 +128,30 @@ def draw():
     middle = (lower + upper) / 2
     hline(cell, kit.METAL1, row1.column(0), row1.column(1), middle, 0.16)     # outer dummy diffusion to tail
     hline(cell, kit.METAL1, row1.column(5), row1.column(6), middle, 0.16)
-    vline(cell, kit.METAL1, x_left, row2.top, lower + PAD / 2)      # row 2 xm2 drain
-    vline(cell, kit.METAL1, x_right, row2.top, lower + PAD / 2)     # row 2 xm1 drain
-    vline(cell, kit.METAL1, x_left, upper - PAD / 2, row1.y)        # row 1 xm1 drain
-    vline(cell, kit.METAL1, x_right, upper - PAD / 2, row1.y)       # row 1 xm2 drain
+    vline(cell, kit.METAL1, x_left, row2.top, lower + PAD / 2)      # row 2 xm1 drain
+    vline(cell, kit.METAL1, x_right, row2.top, lower + PAD / 2)     # row 2 xm2 drain
+    vline(cell, kit.METAL1, x_left, upper - PAD / 2, row1.y)        # row 1 xm2 drain
+    vline(cell, kit.METAL1, x_right, upper - PAD / 2, row1.y)       # row 1 xm1 drain
     via1(cell, x_left, lower)
     via1(cell, x_right, lower)
     via1(cell, x_left, upper)
     via1(cell, x_right, upper)
 
     # x: two short Metal2 legs into one riser over the middle tail column
-    hline(cell, kit.METAL2, x_left, x_mid, lower)
-    hline(cell, kit.METAL2, x_mid, x_right, upper)
+    hline(cell, kit.METAL2, x_left, x_mid, upper)
+    hline(cell, kit.METAL2, x_mid, x_right, lower)
     via2(cell, x_mid, lower)
     via2(cell, x_mid, upper)
 
-    # pair gates: row 1 above, row 2 below
-    fb_top = gate_bar(cell, [row1.gate(1), row1.gate(2)], row1.top, +1)
-    in_top = gate_bar(cell, [row1.gate(3), row1.gate(4)], row1.top, +1, via=False)
-    in_bottom = gate_bar(cell, [row2.gate(1), row2.gate(2)], row2.y, -1)
-    fb_bottom = gate_bar(cell, [row2.gate(3), row2.gate(4)], row2.y, -1, via=False)
-    in_top_track = in_top[1] + TRACK
-    fb_bottom_track = fb_bottom[1] - TRACK
-    vline(cell, kit.METAL1, in_top[0], in_top[1], in_top_track + PAD / 2, PAD)
-    vline(cell, kit.METAL1, fb_bottom[0], fb_bottom_track - PAD / 2, fb_bottom[1], PAD)
-    via1(cell, in_top[0], in_top_track)
-    via1(cell, fb_bottom[0], fb_bottom_track)
+    # pair gates: row 1 above, row 2 below, in on the left of row 1 and the right of row 2
+    in_top = gate_bar(cell, [row1.gate(1), row1.gate(2)], row1.top, +1)
+    fb_top = gate_bar(cell, [row1.gate(3), row1.gate(4)], row1.top, +1)
+    fb_bottom = gate_bar(cell, [row2.gate(1), row2.gate(2)], row2.y, -1, via=False)
+    in_bottom = gate_bar(cell, [row2.gate(3), row2.gate(4)], row2.y, -1, via=False)
+    tail_strap = in_bottom[1] - TRACK
+    in_bottom_track = tail_strap - TRACK
+    vline(cell, kit.METAL1, in_bottom[0], in_bottom_track - PAD / 2, in_bottom[1], PAD)
+    via1(cell, in_bottom[0], in_bottom_track)
 
     # Dummy gates are tied to their own outer diffusion, which is tail. LVS drops a dummy only
     # when all three terminals share one net, and with no Vds it carries no current.
@@ -159,27 +161,42 @@ def draw():
             hline(cell, kit.METAL1, row.column(column), gate_x, gate_y)
             vline(cell, kit.METAL1, row.column(column), edge, gate_y)
 
-    # fb and in tracks, joined at the left edge
-    hline(cell, kit.METAL2, PAD / 2, fb_top[0], fb_top[1])
-    hline(cell, kit.METAL2, PAD / 2, in_top[0], in_top_track)
-    hline(cell, kit.METAL2, FB_RISER, fb_bottom[0], fb_bottom_track)
-    hline(cell, kit.METAL2, IN_RISER, in_bottom[0], in_bottom[1])
-    for riser, low, high in ((FB_RISER, fb_bottom_track, fb_top[1]), (IN_RISER, in_bottom[1], in_top_track)):
-        via2(cell, riser, low)
-        via2(cell, riser, high)
-        vline(cell, kit.METAL3, riser, low, high, PAD)
+    # IN
+    # Both halves join on a riser at the left edge, and fb never comes to this side.
+    hline(cell, kit.METAL2, IN_RISER, in_top[0], in_top[1])
+    hline(cell, kit.METAL2, IN_RISER, in_bottom[0], in_bottom_track)
+    for y in (in_bottom_track, in_top[1]):
+        via2(cell, IN_RISER, y)
+    vline(cell, kit.METAL3, IN_RISER, in_bottom_track, in_top[1], PAD)
     pin_half = PAD / 2
-    block.pin("fb", kit.METAL2, 0.0, fb_top[1] - pin_half, 0.8, fb_top[1] + pin_half)
-    block.pin("in", kit.METAL2, 0.0, in_top_track - pin_half, 0.8, in_top_track + pin_half)
-    kit.label(cell, "fb", kit.METAL2, 0.4, fb_top[1])
-    kit.label(cell, "in", kit.METAL2, 0.4, in_top_track)
+    block.pin("in", kit.METAL2, 0.0, in_top[1] - pin_half, 0.8, in_top[1] + pin_half)
+    kit.label(cell, "in", kit.METAL2, 0.4, in_top[1])
+
+    # FB
+    # The row 2 half drops on Metal4 through the tail block to the bottom edge, over a vss
+    # Metal3 shield where it crosses the in track, and the row 1 half comes down the right edge.
+    via1(cell, fb_bottom[0], fb_bottom[1])
+    via2(cell, fb_bottom[0], fb_bottom[1])
+    kit.vias(cell, kit.METAL3, kit.METAL4, fb_bottom[0] - PAD / 2, fb_bottom[1] - PAD / 2,
+             fb_bottom[0] + PAD / 2, fb_bottom[1] + PAD / 2)
+    kit.vias(cell, kit.METAL1, kit.METAL3, fb_bottom[0] - PAD / 2, FB_FOOT - PAD / 2,
+             fb_bottom[0] + PAD / 2, FB_FOOT + PAD / 2)
+    vline(cell, kit.METAL3, fb_bottom[0], FB_FOOT - PAD / 2, tail_strap + pin_half, SHIELD)
+    vline(cell, kit.METAL4, fb_bottom[0], FB_FOOT - PAD / 2, fb_bottom[1], PAD)
+    hline(cell, kit.METAL4, fb_bottom[0], FB_RISER, FB_FOOT)
+    hline(cell, kit.METAL2, fb_top[0], FB_RISER, fb_top[1])
+    via2(cell, FB_RISER, fb_top[1])
+    kit.vias(cell, kit.METAL3, kit.METAL4, FB_RISER - PAD / 2, fb_top[1] - PAD / 2,
+             FB_RISER + PAD / 2, fb_top[1] + PAD / 2)
+    vline(cell, kit.METAL4, FB_RISER, FB_FOOT, fb_top[1], PAD)
+    block.pin("fb", kit.METAL4, FB_RISER - pin_half, 0.0, FB_RISER + pin_half, FB_FOOT)
+    kit.label(cell, "fb", kit.METAL4, FB_RISER, FB_FOOT / 2)
 
     # TAIL UNITS
     # xm5 and xm6 are drawn as one four-finger device of 10 um fingers, so the pair sits on it
     # without a wider block.
     tail = Fingers(row2.column(3) - 0.15 - 2 * 3.38, TAIL_Y, 3.0, 4, 10.0)
     place(cell, tail_device, tail)
-    tail_strap = fb_bottom_track - TRACK
     for index in (1, 3, 5):
         vline(cell, kit.METAL1, row2.column(index), tail_strap - PAD / 2, row2.y)
         via1(cell, row2.column(index), tail_strap)
@@ -208,12 +225,12 @@ def draw():
     kit.label(cell, "nl", kit.METAL2, load.column(0), nl_strap)
 
     # nl risers from the pair drains, one each side of x
-    via2(cell, x_left, upper)
-    via2(cell, x_right, lower)
+    via2(cell, x_right, upper)
+    via2(cell, x_left, lower)
     via2(cell, x_left, nl_strap)
     via2(cell, x_right, nl_strap)
-    vline(cell, kit.METAL3, x_left, upper, nl_strap, PAD)
-    vline(cell, kit.METAL3, x_right, lower, nl_strap, PAD)
+    vline(cell, kit.METAL3, x_right, upper, nl_strap, PAD)
+    vline(cell, kit.METAL3, x_left, lower, nl_strap, PAD)
 
     # x riser and exit
     via1(cell, load.column(2), X_EXIT_Y)
