@@ -14,3 +14,12 @@ build/gds/analog.gds: $(LAYOUT_SOURCES)
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/core.gds core
 	$(PYTHON) layout/rules.py build/gds/analog.gds analog
+
+# capacitance from in to hold and fb on both extracted cells, at most 0.5 fF each
+.PHONY: coupling
+test: coupling
+
+coupling: layout
+	signoff extract signoff/core.toml core
+	signoff extract signoff/analog.toml analog
+	$(PYTHON) layout/coupling.py build/extracted/core.spice build/extracted/analog.spice
