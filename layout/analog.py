@@ -28,7 +28,7 @@ def draw():
     height = sleep_drawn.cell.bounding_box()[1][1]
     left = -CHANNEL - width
     sleep_block = kit.Placed(cell, sleep_drawn, left, 0.0)
-    rst_block = kit.Placed(cell, level_shifter.draw(clear_width=1.0), left, -height - SPLIT, flip=True)
+    rst_block = kit.Placed(cell, level_shifter.draw(), left, -height - SPLIT, flip=True)
     edge = left - EDGE
 
     # VSS

@@ -18,16 +18,15 @@ PAD1 = 0.31  # Metal1 under Via1, square for the 0.09 um2 minimum area
 SUPPLIES = {"vss", "vdda", "vddl"}
 
 
-def nmos_row(clear_width, clear_length):
-    return [
-        ("xmi_n", "nmos", 0.5, 0.13, "inb", "in", "vss"),
-        ("xmn_set", "nmosHV", 1.0, 0.5, "qb", "in", "vss"),
-        ("xmn_clear", "nmosHV", clear_width, clear_length, "q", "inb", "vss"),
-        ("xmn_force", "nmosHV", 1.0, 0.5, "qb", "por", "vss"),
-        ("xmn_sense", "nmosHV", 0.3, 2.0, "por", "vddl", "vss"),
-        ("xmo_n", "nmosHV", 1.0, 0.5, "out", "qb", "vss"),
-        ("xmob_n", "nmosHV", 1.0, 0.5, "outb", "q", "vss"),
-    ]
+NMOS_ROW = [
+    ("xmi_n", "nmos", 0.5, 0.13, "inb", "in", "vss"),
+    ("xmn_set", "nmosHV", 1.0, 0.5, "qb", "in", "vss"),
+    ("xmn_clear", "nmosHV", 1.0, 0.5, "q", "inb", "vss"),
+    ("xmn_force", "nmosHV", 1.0, 0.5, "qb", "por", "vss"),
+    ("xmn_sense", "nmosHV", 0.3, 2.0, "por", "vddl", "vss"),
+    ("xmo_n", "nmosHV", 1.0, 0.5, "out", "qb", "vss"),
+    ("xmob_n", "nmosHV", 1.0, 0.5, "outb", "q", "vss"),
+]
 
 
 PMOS_ROW = [
@@ -131,10 +130,8 @@ def draw_row(cell, row, x_start, facing_up, rails, hv_x=HV_X):
     return stubs, x
 
 
-def draw(clear_width=1.0, clear_length=0.5):
+def draw():
     name = "level_shifter"
-    if (clear_width, clear_length) != (1.0, 0.5):
-        name += f"_clear_w{round(clear_width * 1000)}_l{round(clear_length * 1000)}"
     cell = gdstk.Cell(name)
     block = kit.Block(cell)
 
@@ -144,7 +141,7 @@ def draw(clear_width=1.0, clear_length=0.5):
     rails = {"vss": 0.8, "vdda": rail_bottom, "vddl": rail_bottom, "pmos_top": pmos_top}
 
     # DEVICES
-    lower, lower_end = draw_row(cell, nmos_row(clear_width, clear_length), LV_X, True, rails)
+    lower, lower_end = draw_row(cell, NMOS_ROW, LV_X, True, rails)
     # the pmos row is slid along until no two of its stubs meet a lower stub of another net
     for step in range(40):
         trial = draw_row(gdstk.Cell("trial"), PMOS_ROW, LV_X, False, rails, HV_X + 0.05 * step)[0]
