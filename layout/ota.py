@@ -94,40 +94,41 @@ TAIL_Y = 2.0
 ROW2_Y = 14.6
 ROW1_Y = 21.2
 LOAD_Y = 28.6
-RIGHT = 20.0
+RIGHT = 22.38
 TOP = 37.2
 X_EXIT_Y = 29.6
 IN_RISER = 0.6
-FB_RISER = 19.5          # right edge, over the substrate tie
+FB_RISER = 21.88         # right edge, over the substrate tie
 FB_FOOT = 0.5            # fb along the bottom edge, over the vss strap
 SHIELD = 0.6             # vss Metal3 under the fb drop
-TIE_LEFT, TIE_RIGHT = 1.8, 18.58
+TIE_LEFT, TIE_RIGHT = 1.8, 20.96
 
 
 def draw():
     cell = gdstk.Cell("ota")
     block = kit.Block(cell)
 
-    pair_device = kit.pcell("nmosHV", w="30u", l="2u", ng=6)
+    pair_device = kit.pcell("nmosHV", w="35u", l="2u", ng=7)
     tail_device = kit.pcell("nmosHV", w="40u", l="3u", ng=4)
     load_device = kit.pcell("pmosHV", w="24u", l="2u", ng=4)
 
     # INPUT PAIR, CROSS-QUAD
-    # Each row is dummy, half, half, dummy, with 5 um fingers. A half has two fingers around one
-    # drain, so x sees two 5 um drains in all, as in the schematic's two 10 um fingers.
-    row2 = Fingers(PAIR_X, ROW2_Y, 2.0, 6, 5.0)
-    row1 = Fingers(PAIR_X, ROW1_Y, 2.0, 6, 5.0)
+    # Each row is dummy, half, dummy, half, dummy, with 5 um fingers. A half has two fingers around
+    # one drain, so x sees two 5 um drains in all, as in the schematic's two 10 um fingers. The
+    # middle dummy keeps the in and fb gates from facing each other across one source.
+    row2 = Fingers(PAIR_X, ROW2_Y, 2.0, 7, 5.0)
+    row1 = Fingers(PAIR_X, ROW1_Y, 2.0, 7, 5.0)
     place(cell, pair_device, row2)
     place(cell, pair_device, row1)
-    x_left, x_mid, x_right = row1.column(2), row1.column(3), row1.column(4)
+    x_left, x_mid, x_right = row1.column(2), sum(row1.gate(3)) / 2, row1.column(5)
 
     # gap between the rows: tail columns run straight through, drains meet two Metal2 levels
     lower, upper = row2.top + 0.45, row2.top + 1.15
-    for index in (0, 1, 3, 5, 6):
+    for index in (0, 1, 3, 4, 6, 7):
         vline(cell, kit.METAL1, row1.column(index), row2.top, row1.y)
     middle = (lower + upper) / 2
     hline(cell, kit.METAL1, row1.column(0), row1.column(1), middle, 0.16)     # outer dummy diffusion to tail
-    hline(cell, kit.METAL1, row1.column(5), row1.column(6), middle, 0.16)
+    hline(cell, kit.METAL1, row1.column(6), row1.column(7), middle, 0.16)
     vline(cell, kit.METAL1, x_left, row2.top, lower + PAD / 2)      # row 2 xm1 drain
     vline(cell, kit.METAL1, x_right, row2.top, lower + PAD / 2)     # row 2 xm2 drain
     vline(cell, kit.METAL1, x_left, upper - PAD / 2, row1.y)        # row 1 xm2 drain
@@ -145,18 +146,18 @@ def draw():
 
     # pair gates: row 1 above, row 2 below, in on the left of row 1 and the right of row 2
     in_top = gate_bar(cell, [row1.gate(1), row1.gate(2)], row1.top, +1)
-    fb_top = gate_bar(cell, [row1.gate(3), row1.gate(4)], row1.top, +1)
+    fb_top = gate_bar(cell, [row1.gate(4), row1.gate(5)], row1.top, +1)
     fb_bottom = gate_bar(cell, [row2.gate(1), row2.gate(2)], row2.y, -1, via=False)
-    in_bottom = gate_bar(cell, [row2.gate(3), row2.gate(4)], row2.y, -1, via=False)
+    in_bottom = gate_bar(cell, [row2.gate(4), row2.gate(5)], row2.y, -1, via=False)
     tail_strap = in_bottom[1] - TRACK
     in_bottom_track = tail_strap - TRACK
     vline(cell, kit.METAL1, in_bottom[0], in_bottom_track - PAD / 2, in_bottom[1], PAD)
     via1(cell, in_bottom[0], in_bottom_track)
 
-    # Dummy gates are tied to their own outer diffusion, which is tail. LVS drops a dummy only
-    # when all three terminals share one net, and with no Vds it carries no current.
+    # Dummy gates are tied to a diffusion beside them, which is tail. LVS drops a dummy only when
+    # all three terminals share one net, and with no Vds it carries no current.
     for row, edge, side in ((row1, row1.top, +1), (row2, row2.y, -1)):
-        for finger, column in ((0, 0), (5, 6)):
+        for finger, column in ((0, 0), (3, 3), (6, 7)):
             gate_x, gate_y = gate_bar(cell, [row.gate(finger)], edge, side, via=False)
             hline(cell, kit.METAL1, row.column(column), gate_x, gate_y)
             vline(cell, kit.METAL1, row.column(column), edge, gate_y)
@@ -197,13 +198,13 @@ def draw():
     # without a wider block.
     tail = Fingers(row2.column(3) - 0.15 - 2 * 3.38, TAIL_Y, 3.0, 4, 10.0)
     place(cell, tail_device, tail)
-    for index in (1, 3, 5):
+    for index in (1, 3, 4, 6):
         vline(cell, kit.METAL1, row2.column(index), tail_strap - PAD / 2, row2.y)
         via1(cell, row2.column(index), tail_strap)
     for index in (1, 3):
         vline(cell, kit.METAL1, tail.column(index), tail.top, tail_strap + PAD / 2)
         via1(cell, tail.column(index), tail_strap)
-    hline(cell, kit.METAL2, row2.column(1), row2.column(5), tail_strap)
+    hline(cell, kit.METAL2, row2.column(1), row2.column(6), tail_strap)
     kit.label(cell, "tail", kit.METAL2, row2.column(3), tail_strap)
 
     vbn = gate_bar(cell, [tail.gate(index) for index in range(4)], tail.y, -1, each=True)
