@@ -8,7 +8,7 @@ import core
 import kit
 import level_shifter
 
-CHANNEL = 7.0     # between the shifters and the core, for the strap and the control wires
+CHANNEL = 7.0     # between the shifters and the core, for the control wires
 EDGE = 3.0        # left of the shifters, for the input wires
 SPLIT = 1.0       # between the two shifters' substrate ties
 
