@@ -49,6 +49,36 @@ def test_worst_residual_in_either_sign_and_order():
     assert inl.inl_mv(reversed_inputs, reversed_outputs) == pytest.approx(2.5, abs=1e-9)
 
 
+def test_inl_of_a_bowed_curve():
+    # y = x + 0.1 (x - 1.7)^2 at 1.4, 1.6, 1.8 and 2.0 V. The bow is 9, 1, 1 and 9 mV; it is
+    # symmetric about 1.7 V, so the line keeps gain 1 and takes the bow's mean of 5 mV, and the
+    # residuals are +4, -4, -4 and +4 mV.
+    outputs = [x + 0.1 * (x - 1.7) ** 2 for x in INPUTS]
+    gain, offset = inl.fit_line(INPUTS, outputs)
+    assert gain == pytest.approx(1.0, abs=1e-9)
+    assert offset == pytest.approx(0.005, abs=1e-9)
+    assert inl.inl_mv(INPUTS, outputs) == pytest.approx(4.0, abs=1e-6)
+
+
+def test_inl_of_a_bowed_curve_at_half_gain():
+    # The same bow at half the gain is 2 mV at the output and 4 mV referred to the input.
+    outputs = [0.5 * x + 0.05 * (x - 1.7) ** 2 for x in INPUTS]
+    assert inl.fit_line(INPUTS, outputs)[0] == pytest.approx(0.5, abs=1e-9)
+    assert inl.inl_mv(INPUTS, outputs) == pytest.approx(4.0, abs=1e-6)
+
+
+def test_inl_of_a_kinked_curve():
+    # Gain 1 up to 1.7 V and 0.9 above: 1.4, 1.6, 1.79 and 1.97 V. By hand, sxx = 0.2 and
+    # sxy = 0.19, so the gain is 0.95 and the offset 1.69 - 0.95 * 1.7 = 0.075 V; the line gives
+    # 1.405, 1.595, 1.785 and 1.975 V, residuals of -5, +5, +5 and -5 mV, 5 / 0.95 mV at the input.
+    outputs = [1.4, 1.6, 1.79, 1.97]
+    gain, offset = inl.fit_line(INPUTS, outputs)
+    assert gain == pytest.approx(0.95, abs=1e-9)
+    assert offset == pytest.approx(0.075, abs=1e-9)
+    assert inl.inl_mv(INPUTS, outputs) == pytest.approx(5.0 / 0.95, abs=1e-6)
+    assert inl.inl_mv(INPUTS[::-1], outputs[::-1]) == pytest.approx(5.0 / 0.95, abs=1e-6)
+
+
 def test_error_keeps_its_sign():
     line = (0.5, 0.6)
     assert inl.error_mv(line, 1.32, 0.5 * 1.32 + 0.6 + 0.0004) == pytest.approx(0.8, abs=1e-9)
@@ -79,9 +109,23 @@ def test_schedule_needs_capture_lines():
         inl.read_schedule("Circuit: * linearity\nNote: Simulation executed\n")
 
 
-def test_schedule_rejects_garbled_line():
+@pytest.mark.parametrize("line", [
+    "capture 20 1.6 abc",
+    "capture  1.6 3.8",
+    "capture 20 1.6",
+    "capture 20 1.6 3.8 9.9",
+    "capture nan 1.6 3.8",
+    "capture -20 1.6 3.8",
+    "capture 20 3.8 1.6",
+])
+def test_schedule_rejects_garbled_line(line):
     with pytest.raises(inl.InlError):
-        inl.read_schedule("capture 20 1.6 abc\n")
+        inl.read_schedule(f"capture 50 7.1 9.3\n{line}\n")
+
+
+def test_schedule_reads_in_units():
+    assert inl.read_schedule("Note: start\ncapture 200 12.6 14.8\ncapture_error = 1\n") == [
+        (200.0, pytest.approx(12.6e-6), pytest.approx(14.8e-6))]
 
 
 def test_waves_need_every_column(tmp_path):
@@ -147,6 +191,34 @@ def test_post_fails_on_truncated_run(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert figures(result.stdout) == {}
+
+
+def post_case(tmp_path, log="run.log", waves="linearity_waves.txt"):
+    shutil.copy(CASE / log, tmp_path / "run.log")
+    shutil.copy(CASE / waves, tmp_path / "linearity_waves.txt")
+    return run_post(tmp_path)
+
+
+@pytest.mark.parametrize("log, waves, message", [
+    ("run_missing_amplitude.log", "linearity_waves.txt", "garbled capture line"),
+    ("run_garbled.log", "linearity_waves.txt", "garbled capture line"),
+    ("run_no_full_scale.log", "linearity_waves.txt", "no 1000 mV capture"),
+    ("run.log", "linearity_waves_garbled.txt", "line 13 has 3 fields"),
+])
+def test_post_fails_on_bad_case(tmp_path, log, waves, message):
+    result = post_case(tmp_path, log, waves)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert figures(result.stdout) == {}
+
+
+def test_figures_reject_a_doubled_amplitude():
+    points = [(a, 1.3 + a / 1000.0, {"out": 0.6 + a / 1000.0, "hold": 1.3 + a / 1000.0})
+              for a in [20.0, 50.0, 200.0, 200.0, 1000.0]]
+    with pytest.raises(inl.InlError, match="captured twice"):
+        inl.linearity_figures(points, "out", "hold")
+    points[3] = (600.0, 1.9, {"out": 1.2, "hold": 1.9})
+    assert inl.linearity_figures(points, "out", "hold")["inl_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_post_fails_without_small_pulse(tmp_path):

@@ -4,6 +4,7 @@ from pathlib import Path
 
 SMALL_AMPLITUDE_MV = 20.0
 FIT_MIN_AMPLITUDE_MV = 50.0
+FIT_MAX_AMPLITUDE_MV = 1000.0
 
 
 class InlError(ValueError):
@@ -52,19 +53,27 @@ def inl_mv(inputs, outputs):
 # CAPTURES FROM A RUN
 
 CAPTURE = re.compile(r"^\s*capture\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+CAPTURE_WORD = re.compile(r"^\s*capture\s")
 
 
 def read_schedule(log_text):
     """Capture lines of the deck: amplitude in mV, pulse start and sample time in us."""
     schedule = []
     for line in log_text.splitlines():
+        if not CAPTURE_WORD.match(line):
+            continue
+        # An echo with an empty variable drops a field, which must not drop the capture unseen.
         match = CAPTURE.match(line)
         if not match:
-            continue
+            raise InlError(f"garbled capture line: {line.strip()!r}")
         try:
             amplitude, start, sample = (float(field) for field in match.groups())
         except ValueError as exc:
             raise InlError(f"garbled capture line: {line.strip()!r}") from exc
+        if not all(math.isfinite(value) for value in (amplitude, start, sample)):
+            raise InlError(f"garbled capture line: {line.strip()!r}")
+        if not amplitude > 0:
+            raise InlError(f"amplitude is not positive: {line.strip()!r}")
         if not sample > start:
             raise InlError(f"sample before pulse start: {line.strip()!r}")
         schedule.append((amplitude, start * 1e-6, sample * 1e-6))
@@ -138,10 +147,18 @@ def captures(schedule, waves, input_name, held_names):
 
 def linearity_figures(points, held_name, hold_name):
     """inl_mv and small_error_mv at held_name, inl_hold_mv at hold_name."""
+    amplitudes = [p[0] for p in points]
+    doubled = sorted({a for a in amplitudes if amplitudes.count(a) > 1})
+    if doubled:
+        raise InlError(f"amplitudes captured twice: {', '.join(f'{a:g}' for a in doubled)} mV")
     fitted = [p for p in points if p[0] >= FIT_MIN_AMPLITUDE_MV]
     small = [p for p in points if p[0] == SMALL_AMPLITUDE_MV]
     if len(small) != 1:
         raise InlError(f"expected one {SMALL_AMPLITUDE_MV:g} mV capture, found {len(small)}")
+    # The row covers 50 mV to 1 V, so a run that lost either end is no measure of it.
+    for end in (FIT_MIN_AMPLITUDE_MV, FIT_MAX_AMPLITUDE_MV):
+        if end not in amplitudes:
+            raise InlError(f"no {end:g} mV capture, an end of the fitted range")
 
     peaks = [p[1] for p in fitted]
     out = [p[2][held_name] for p in fitted]

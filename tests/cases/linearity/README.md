@@ -11,3 +11,12 @@ The hold values lie on x + 2 mV with residuals of -0.25, +0.5 and -0.25 mV at th
 | inl_mv | 2.0 |
 | small_error_mv | 0.8 |
 | inl_hold_mv | 0.5 |
+
+Damaged copies, each of which the post script must refuse:
+
+| File | Damage |
+|---|---|
+| run_missing_amplitude.log | the 200 mV capture line has lost its amplitude, as an echo of an empty variable prints it |
+| run_garbled.log | the 600 mV capture line has a letter in its sample time |
+| run_no_full_scale.log | the 1000 mV capture line is gone, so the fit no longer reaches 1 V |
+| linearity_waves_garbled.txt | the row at 19.1 us has lost its hold column |
