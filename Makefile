@@ -3,11 +3,12 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
+PYTHON_STAMP := build/python.stamp
 FUNCTION_RUN := build/signoff/peakhold.sim.function/spec/function/typical
 
 export TMPDIR ?= /tmp
 
-.PHONY: all function test unit signoff pending gmid clean crossings armed layout rules datasheet
+.PHONY: all python function test unit signoff pending gmid clean crossings armed layout rules datasheet reset_lift
 
 all: sequencer layout model
 
@@ -15,9 +16,21 @@ include mk/sequencer.mk
 include mk/layout.mk
 include mk/model.mk
 
+# PYTHON PACKAGES
+# Installed once for each build tree; the stamp is remade when requirements.txt changes.
+python: $(PYTHON_STAMP)
+
+$(PYTHON_STAMP): requirements.txt
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# the layout scripts, the rules check and the records import gdstk, klayout and numpy
+build/gds/core.gds build/gds/analog.gds rules sweep spectrum: | $(PYTHON_STAMP)
+
 # MAIN JOB
 # whole circuit at the typical corner, with its plot
-function: sequencer
+function: sequencer layout model $(PYTHON_STAMP)
 	signoff sim signoff/peakhold.toml function --corner typical
 	$(PYTHON) tools/plot_waves.py $(FUNCTION_RUN)/function_waves.txt build/function.png
 	@echo "plot: build/function.png"
@@ -25,24 +38,28 @@ function: sequencer
 # TESTS
 test: all unit rules signoff pending
 
-unit:
+unit: $(PYTHON_STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all $(PYTHON_STAMP)
 	@set -e; for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 # DATASHEET
-# Tables and curves of doc/datasheet.md and the README from the runs of make signoff and the
-# model's records.
-datasheet:
-	$(PYTHON) tools/datasheet.py --runs build/signoff/peakhold build/signoff/core build/signoff/analog --records records
+# Tables and curves of doc/datasheet.md and the README from the runs of make signoff, the
+# reset_lift bench and the model's records. No row uses reset_lift, so signoff run leaves it out.
+datasheet: reset_lift $(PYTHON_STAMP)
+	$(PYTHON) tools/datasheet.py --runs build/signoff/peakhold build/signoff/core build/signoff/analog \
+		--plot-runs build/signoff/peakhold.sim.reset_lift --records records
+
+reset_lift: layout model
+	signoff sim signoff/peakhold.toml reset_lift
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # GM/ID TABLES
-gmid:
+gmid: $(PYTHON_STAMP)
 	$(PYTHON) tools/gmid.py
 
 clean:
@@ -54,14 +71,14 @@ clean:
 CROSSING_BENCHES := loop offset sleep powerup function
 CROSSING_CORNERS := ss_cold ff_hot_low tt_bcs tt_wcs
 
-crossings: sequencer layout
+crossings: sequencer layout model
 	mkdir -p build/records
 	@set -e; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		echo "== $$bench at $$corner"; \
 		signoff sim records/crossings.toml $$bench --corner $$corner | tee build/records/$$bench.$$corner.log; \
 	done; done
 
-armed: layout
+armed: layout model
 	mkdir -p build/records
 	@set -e; for corner in typical slow fast; do \
 		echo "== armed at $$corner, 85 C"; \

@@ -15,5 +15,5 @@ build/rtl/sequencer.json: rtl/sequencer.sv tools/sequencer_synth.tcl
 		yosys -q -l build/rtl/sequencer_yosys.log -c tools/sequencer_synth.tcl
 
 build/rtl/sequencer.spice: build/rtl/sequencer.json tools/gate_netlist.py
-	python3 tools/gate_netlist.py --json $< --cells $(SEQUENCER_CELLS) --top sequencer \
+	$(PYTHON) tools/gate_netlist.py --json $< --cells $(SEQUENCER_CELLS) --top sequencer \
 		--ports "$(SEQUENCER_PORTS)" --power vddl --ground vss --out $@
