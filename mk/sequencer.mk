@@ -14,6 +14,6 @@ build/rtl/sequencer.json: rtl/sequencer.sv tools/sequencer_synth.tcl
 	TMPDIR=/tmp SEQUENCER_LIBERTY=$(SEQUENCER_LIBERTY) SEQUENCER_JSON=$@ \
 		yosys -q -l build/rtl/sequencer_yosys.log -c tools/sequencer_synth.tcl
 
-build/rtl/sequencer.spice: build/rtl/sequencer.json tools/gate_netlist.py
+build/rtl/sequencer.spice: build/rtl/sequencer.json tools/gate_netlist.py | $(PYTHON_STAMP)
 	$(PYTHON) tools/gate_netlist.py --json $< --cells $(SEQUENCER_CELLS) --top sequencer \
 		--ports "$(SEQUENCER_PORTS)" --power vddl --ground vss --out $@

@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "datasheet"
+BENCH_RUN = CASES / "bench_run"
 sys.path.insert(0, str(ROOT / "tools"))
 import datasheet  # noqa: E402
 
@@ -116,6 +117,138 @@ def test_unknown_row_fails(tmp_path):
         demo_rows(run)
 
 
+# VIEWS
+
+EXTRACTED_CELLS = "* The cells of bench\n* analog, extracted by Magic\n.subckt analog a b\n.ends\n"
+
+
+def command_case(tmp_path, model_command=True):
+    """A configuration with a deck bench and a command bench whose folders both hold extracted cells."""
+    (tmp_path / "signoff").mkdir()
+    bench = 'command = "python3 model/fit.py"\ncell = ["analog"]' if model_command else 'deck = "model.sp"'
+    (tmp_path / "signoff" / "views.toml").write_text(
+        f'[[bench]]\nname = "capture"\ndeck = "capture.sp"\n\n[[bench]]\nname = "model"\n{bench}\n\n'
+        '[[spec]]\nname = "error"\nfigure = "capture.error_mv"\nmax = 5\nunit = "mV"\n\n'
+        '[[spec]]\nname = "agreement"\nfigure = "model.agreement_mv"\nmax = 2\nunit = "mV"\n')
+    run = tmp_path / "views"
+    for bench_name in ["capture", "model"]:
+        (run / "spec" / bench_name / "typical").mkdir(parents=True)
+        (run / "spec" / bench_name / "typical" / "cells.spice").write_text(EXTRACTED_CELLS)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                             "error,typical,1.5,mV,layout\nagreement,typical,0.75,mV,layout\n")
+    config = datasheet.read_config(tmp_path / "signoff" / "views.toml", root=tmp_path)
+    return {row["key"]: row for row in datasheet.config_rows(config, run, {})}
+
+
+def test_command_bench_is_labelled_before_its_cells(tmp_path):
+    rows = command_case(tmp_path)
+    assert rows["views:agreement"]["view"] == "model"
+    assert rows["views:error"]["view"] == "extracted analog"
+
+
+def test_deck_named_like_a_command_bench_reads_its_cells(tmp_path):
+    assert command_case(tmp_path, model_command=False)["views:agreement"]["view"] == "extracted analog"
+
+
+def test_command_bench_without_a_label_fails(tmp_path, monkeypatch):
+    monkeypatch.delitem(datasheet.COMMAND_VIEWS, "model")
+    with pytest.raises(datasheet.DatasheetError, match="no view label"):
+        command_case(tmp_path)
+
+
+def test_out_of_reach_row_is_marked(tmp_path):
+    (tmp_path / "drift.toml").write_text(
+        '[[spec]]\nname = "armed"\nfigure = "droop.armed_uv_per_us"\nmax = 0\nunit = "uV/us"\n'
+        'out_of_reach = ["one", "two", "three"]\n')
+    run = tmp_path / "drift"
+    (run / "spec" / "droop" / "typical").mkdir(parents=True)
+    (run / "spec" / "droop" / "typical" / "cells.spice").write_text(EXTRACTED_CELLS)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\narmed,typical,3.33,uV/us,layout\n")
+    config = datasheet.read_config(tmp_path / "drift.toml", root=tmp_path)
+    row = datasheet.config_rows(config, run, {"drift:spec:armed": "out of reach"})[0]
+    assert row["status"] == "not met, out of reach, pending"
+    assert row["limit"] == "at most 0 uV/us"
+
+
+def test_sequencer_cells_are_named():
+    assert datasheet.bench_view(BENCH_RUN, "wake") == "extracted analog, schematic sequencer"
+
+
+# FIGURES QUOTED FROM RUNS
+
+def test_wake_text_quotes_the_printed_time():
+    assert datasheet.wake_text(BENCH_RUN) == ("READY rises 2.1 to 2.15 us after WAKE at the typical, slow and "
+                                              "fast corners (wake bench, extracted analog, schematic sequencer).")
+
+
+def test_wake_text_of_equal_times(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(BENCH_RUN / "spec" / "wake", run / "spec" / "wake")
+    for corner in ["slow", "fast"]:
+        (run / "spec" / "wake" / corner / "run.log").write_text("ready_us = 2.125\n")
+    assert "READY rises 2.125 us after WAKE" in datasheet.wake_text(run)
+
+
+@pytest.mark.parametrize("text", ["ready: no rising edge\n", "ready_us = 2.125\nready_us = 2.175\n",
+                                  "ready_us = 2.1x\n"])
+def test_wake_text_needs_one_time_a_corner(tmp_path, text):
+    run = tmp_path / "run"
+    shutil.copytree(BENCH_RUN / "spec" / "wake", run / "spec" / "wake")
+    (run / "spec" / "wake" / "slow" / "run.log").write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.wake_text(run)
+
+
+def test_wake_text_without_runs_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no run folder"):
+        datasheet.wake_text(tmp_path)
+
+
+def test_junction_range_over_every_corner():
+    note = datasheet.junction_note(BENCH_RUN)
+    assert "174 to 216 fF" in note
+    assert "the typical, slow and fast corners" in note
+
+
+@pytest.mark.parametrize("line", ["", "p-well junction at 0.6 V and 1.7 V: 179.3 fF\n",
+                                  "p-well junction at 0.6 V and 1.7 V: abc fF, 205.8 fF\n",
+                                  "p-well junction at 0.6 V and 1.7 V: 0 fF, 205.8 fF\n"])
+def test_junction_needs_a_readable_line(tmp_path, line):
+    run = tmp_path / "run"
+    shutil.copytree(BENCH_RUN / "spec" / "isolbox", run / "spec" / "isolbox")
+    (run / "spec" / "isolbox" / "slow_temp_85" / "run.log").write_text("reverse_na = 0.0146\n" + line)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.junction_note(run)
+
+
+def test_reset_lift_figures():
+    text = datasheet.reset_lift_block(BENCH_RUN)
+    assert "8.12 to 8.21 uA" in text
+    assert "51.7 to 55.8 mV above VBASE" in text
+    assert "35.3 to 39.9 nA" in text
+    assert "0.231 to 0.247 mV" in text
+    assert "extracted analog" in text
+
+
+@pytest.mark.parametrize("name", ["reset_lift_mv", "rest_lift_mv", "rest_current_na"])
+def test_reset_lift_missing_figure_fails(tmp_path, name):
+    run = tmp_path / "run"
+    shutil.copytree(BENCH_RUN / "spec" / "reset_lift", run / "spec" / "reset_lift")
+    log = run / "spec" / "reset_lift" / "fast" / "run.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith(name)))
+    with pytest.raises(datasheet.DatasheetError, match=name):
+        datasheet.reset_lift_block(run)
+
+
+def test_reset_lift_with_the_sign_wrong_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(BENCH_RUN / "spec" / "reset_lift", run / "spec" / "reset_lift")
+    log = run / "spec" / "reset_lift" / "slow" / "run.log"
+    log.write_text(log.read_text().replace("reset_lift_mv = 55.778", "reset_lift_mv = -55.778"))
+    with pytest.raises(datasheet.DatasheetError, match="not positive"):
+        datasheet.reset_lift_block(run)
+
+
 def test_missing_run_folder_fails_the_script(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "datasheet.py"), "--runs", str(tmp_path / "peakhold"),
                              "--signoff", str(ROOT / "signoff")], capture_output=True, text=True, cwd=tmp_path)
@@ -207,6 +340,19 @@ def test_model_records(tmp_path):
 def test_bad_spectrum_fails(tmp_path, name):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.plot_spectrum(CASES / name, tmp_path / "spectrum.png")
+    assert not (tmp_path / "spectrum.png").exists()
+
+
+@pytest.mark.parametrize("name", ["no_linearity_sweep.csv", "spectrum.csv", "spectrum_garbled.csv"])
+def test_bad_sweep_fails(tmp_path, name):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.plot_model_sweep(CASES / name, tmp_path / "sweep.png")
+    assert not (tmp_path / "sweep.png").exists()
+
+
+def test_missing_records_fail_the_model_block(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.model_block(tmp_path, [], {}, tmp_path, CASES / "model_run")
 
 
 def test_model_block_names_what_is_left_out(tmp_path):
@@ -224,13 +370,37 @@ def test_fitted_parameters_one_column_a_run():
     assert "| leak | A | net leakage out of hold at VBASE | 2.5635e-11 | 1.1421e-13 |" in table
 
 
-def test_fitted_parameters_missing_one_fails(tmp_path):
-    folder = tmp_path / "spec" / "model" / "typical"
-    folder.mkdir(parents=True)
-    text = (CASES / "model_run" / "spec" / "model" / "typical" / "command.log").read_text()
-    (folder / "command.log").write_text(text.replace("fitted fbw", "fbw"))
+def model_runs(tmp_path, typical_text):
+    for corner, text in [("fast_temp_85", None), ("typical", typical_text)]:
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        source = (CASES / "model_run" / "spec" / "model" / corner / "command.log").read_text()
+        (folder / "command.log").write_text(source if text is None else text(source))
+    return tmp_path
+
+
+def test_fitted_parameters_take_new_names(tmp_path):
+    def added(text):
+        return text.replace("fitted leak", "fitted chold = 2.1e-12\nfitted ksteer = 3.5e-14\nfitted leak")
+    run = model_runs(tmp_path, added)
+    for corner in ["fast_temp_85"]:
+        log = run / "spec" / "model" / corner / "command.log"
+        log.write_text(added(log.read_text()))
+    table = datasheet.fitted_parameters(run)
+    assert "| chold | F | hold capacitance, the array and the extracted hold net | 2.1e-12 | 2.1e-12 |" in table
+    assert "| ksteer |  |  | 3.5e-14 | 3.5e-14 |" in table
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("fitted fbw", "fbw"),
+    lambda text: text.replace("fitted gm = 5.92722e-05", "fitted gm = 5.9e-05 A/V"),
+    lambda text: text.replace("fitted gm = 5.92722e-05", "fitted gm = nan"),
+    lambda text: text + "fitted gain = 1.0\n",
+    lambda text: "agreement_mv = 0.7368\n",
+])
+def test_fitted_parameters_damaged_log_fails(tmp_path, damage):
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.fitted_parameters(tmp_path)
+        datasheet.fitted_parameters(model_runs(tmp_path, damage))
 
 
 def test_fitted_parameters_without_runs_fail(tmp_path):

@@ -24,11 +24,11 @@ VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 FIGURE_SIZE = (6, 3.5)
 DPI = 100
 
-# Command benches have no cell netlist to read the view from.
+# A command bench's folders may hold the cells it reads, which are not what its rows judge.
 COMMAND_VIEWS = {
-    "model": "Verilog-A model",
+    "model": "model",
     "logic": "RTL and gate netlist",
-    "flow": "routed layout",
+    "flow": "routed sequencer",
 }
 
 RECORDS = {
@@ -215,14 +215,20 @@ def view_of(folder):
     return ", ".join(parts) if parts else "kit devices only"
 
 
+def command_view(config, bench):
+    """The label of a command bench, or None for a deck."""
+    entry = config["benches"].get(bench)
+    if entry is None or "command" not in entry:
+        return None
+    if bench not in COMMAND_VIEWS:
+        raise DatasheetError(f"command bench {bench} of signoff/{config['name']}.toml has no view label")
+    return COMMAND_VIEWS[bench]
+
+
 def bench_view(run, bench):
     folders = sorted((Path(run) / "spec" / bench).glob("*/"))
     if not folders:
-        if bench in COMMAND_VIEWS:
-            return COMMAND_VIEWS[bench]
         raise DatasheetError(f"{run}: no run folder of bench {bench}")
-    if not (folders[0] / "cells.spice").exists() and bench in COMMAND_VIEWS:
-        return COMMAND_VIEWS[bench]
     views = {view_of(folder) for folder in folders}
     if len(views) != 1:
         raise DatasheetError(f"{run}: the runs of bench {bench} are on different views: {sorted(views)}")
@@ -259,7 +265,7 @@ def config_rows(config, run, pending):
         elif not mine:
             row["status"] = "not run"
             row["cells"] = {corner: ("not run" if corner in judged else "") for corner in CORNERS}
-            row["view"] = COMMAND_VIEWS.get(bench, "")
+            row["view"] = command_view(config, bench) or ""
         else:
             figures, met = judge(spec, mine)
             missing = [corner for corner in judged if corner not in figures]
@@ -267,9 +273,11 @@ def config_rows(config, run, pending):
             row["cells"] = {corner: (number_cell(figures[corner]) if corner in figures
                                      else "not run" if corner in judged else "") for corner in CORNERS}
             row["status"] = "not met" if not met else ("not run at " + ", ".join(missing)) if missing else "met"
-            row["view"] = bench_view(run, bench)
+            row["view"] = command_view(config, bench) or bench_view(run, bench)
         if row["stretch"]:
             row["status"] += " (stretch)"
+        if spec.get("out_of_reach"):
+            row["status"] += ", out of reach"
         if row["pending"]:
             row["status"] += ", pending"
         rows.append(row)
@@ -399,44 +407,67 @@ def record_notes(path):
 
 
 FITTED = re.compile(r"^fitted (\w+) = (\S+)\s*$")
-PARAMETERS = [
-    ("gain", "V/V", "static gain of hold against IN"),
-    ("offset", "V", "hold minus IN at zero charging current"),
-    ("gm", "A/V", "rectifier transconductance"),
-    ("imax", "A", "charging current limit"),
-    ("fbw", "Hz", "loop bandwidth, the crossover at 0.1 uA"),
-    ("leak", "A", "net leakage out of hold at VBASE"),
-    ("gleak", "A/V", "rise of the leakage with hold"),
-    ("fgain", "V/V", "follower gain"),
-    ("foffset", "V", "follower output at hold = 0, extrapolated"),
-]
+# Units and meanings of the parameters that the model bench is known to print; a parameter
+# printed under another name is still tabled, with its unit and meaning left blank.
+PARAMETERS = {
+    "gain": ("V/V", "static gain of hold against IN"),
+    "offset": ("V", "hold minus IN at zero charging current"),
+    "gm": ("A/V", "rectifier transconductance"),
+    "imax": ("A", "charging current limit"),
+    "fbw": ("Hz", "loop bandwidth"),
+    "chold": ("F", "hold capacitance, the array and the extracted hold net"),
+    "cin": ("F", "capacitance from IN to hold in the extracted netlist"),
+    "leak": ("A", "net leakage out of hold at VBASE"),
+    "gleak": ("A/V", "rise of the leakage with hold"),
+    "fgain": ("V/V", "follower gain"),
+    "foffset": ("V", "follower output at hold = 0, extrapolated"),
+    "vrst": ("V", "reset control level at half conduction"),
+}
+
+
+def fitted_values(log):
+    """Every 'fitted NAME = VALUE' line of one command.log, in the order printed."""
+    values = {}
+    for line in log.read_text().splitlines():
+        match = FITTED.match(line)
+        if not match:
+            if line.startswith("fitted "):
+                raise DatasheetError(f"{log}: {line.strip()!r} is not a fitted parameter line")
+            continue
+        name = match.group(1)
+        if name in values:
+            raise DatasheetError(f"{log} prints the fitted {name} twice")
+        try:
+            values[name] = float(match.group(2))
+        except ValueError as exc:
+            raise DatasheetError(f"{log}: {line.strip()!r} is not a number") from exc
+        if not math.isfinite(values[name]):
+            raise DatasheetError(f"{log}: {line.strip()!r} is not finite")
+    if not values:
+        raise DatasheetError(f"{log} prints no fitted parameter")
+    return values
 
 
 def fitted_parameters(run):
     """Parameter table of the model bench's runs, one column a run folder."""
-    folders = sorted((Path(run) / "spec" / "model").glob("*/command.log"))
-    if not folders:
+    logs = sorted((Path(run) / "spec" / "model").glob("*/command.log"))
+    if not logs:
         raise DatasheetError(f"{run}: no model bench runs to read fitted parameters from")
     columns = []
-    for log in folders:
-        values = {}
-        for line in log.read_text().splitlines():
-            match = FITTED.match(line)
-            if match:
-                try:
-                    values[match.group(1)] = float(match.group(2))
-                except ValueError as exc:
-                    raise DatasheetError(f"{log}: {line.strip()!r} is not a number") from exc
-        missing = [name for name, _, _ in PARAMETERS if name not in values]
-        if missing:
-            raise DatasheetError(f"{log} lacks the fitted {', '.join(missing)}")
-        columns.append((log.parent.name.replace("_temp_", ", ") + (" C" if "_temp_" in log.parent.name else ""),
-                        values))
-    lines = ["| Parameter | Unit | Meaning | " + " | ".join(name for name, _ in columns) + " |",
+    for log in logs:
+        label = log.parent.name.replace("_temp_", ", ") + (" C" if "_temp_" in log.parent.name else "")
+        columns.append((label, log, fitted_values(log)))
+    names = list(columns[0][2])
+    for _, log, values in columns[1:]:
+        if list(values) != names:
+            raise DatasheetError(f"{log} prints the fitted {', '.join(values)}, and {columns[0][1]} "
+                                 f"the fitted {', '.join(names)}")
+    lines = ["| Parameter | Unit | Meaning | " + " | ".join(label for label, _, _ in columns) + " |",
              "|---|---|---|" + "---|" * len(columns)]
-    for name, unit, meaning in PARAMETERS:
+    for name in names:
+        unit, meaning = PARAMETERS.get(name, ("", ""))
         lines.append(f"| {name} | {unit} | {meaning} | "
-                     + " | ".join(f"{values[name]:.5g}" for _, values in columns) + " |")
+                     + " | ".join(f"{values[name]:.5g}" for _, _, values in columns) + " |")
     return "\n".join(lines)
 
 
@@ -692,6 +723,39 @@ def render_layout(gds, path, cell="analog"):
     return box.width(), box.height()
 
 
+CELL_CHECKS = {
+    "core": "DRC, LVS, loop bench on the extract (signoff/core.toml)",
+    "analog": "DRC, LVS, linearity bench on the extract (signoff/analog.toml)",
+}
+
+
+def cell_size(gds, cell):
+    """Width and height in um of a drawn cell's bounding box."""
+    import klayout.db as db
+
+    gds = Path(gds)
+    if not gds.is_file():
+        raise DatasheetError(f"no layout at {gds}")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    if top is None:
+        raise DatasheetError(f"{gds} has no cell {cell}")
+    box = top.dbbox()
+    if box.empty():
+        raise DatasheetError(f"cell {cell} of {gds} is empty")
+    return box.width(), box.height()
+
+
+def cells_table(gds_folder):
+    lines = ["| Cell | Size | Area | Checks |", "|---|---|---|---|"]
+    for cell, checks in CELL_CHECKS.items():
+        width, height = cell_size(Path(gds_folder) / f"{cell}.gds", cell)
+        lines.append(f"| {cell} | {width:.1f} x {height:.1f} um | {width * height:,.0f} um2 | {checks} |")
+    sources = " and ".join(run_label(Path(gds_folder) / f"{cell}.gds") for cell in CELL_CHECKS)
+    return "\n".join(lines) + f"\n\nSizes are the cells' bounding boxes, generated by tools/datasheet.py from {sources}."
+
+
 # MARKED BLOCKS
 
 def begin_marker(name):
@@ -825,19 +889,92 @@ def model_block(records, left_out, pending, doc, run):
     return "\n\n".join(parts)
 
 
-def armed_drift_note(run, pending):
-    """The droop bench's armed drift, which no row judges while armed-drift is pending."""
-    if "armed-drift" not in pending:
-        return ""
-    figures = []
-    for corner in corners_printed(run, "droop"):
-        folder = Path(run) / "spec" / "droop" / f"{corner}_temp_85"
-        values = printed(folder / "run.log", "armed_drift_uv_per_us")
-        if len(values) != 1:
-            raise DatasheetError(f"{folder}/run.log prints armed_drift_uv_per_us {len(values)} times, expected once")
-        figures.append(f"{values[0]:+.3g} at {corner}")
-    return ("The droop bench also prints the armed drift of hold at 85 C, which no row judges while "
-            f"armed-drift stands on signoff/pending: {', '.join(figures)} uV/us.")
+def once(folder, name):
+    """The one value that a run.log prints under a figure name."""
+    values = printed(Path(folder) / "run.log", name)
+    if len(values) != 1:
+        raise DatasheetError(f"{folder}/run.log prints {name} {len(values)} times, expected once")
+    return values[0]
+
+
+def figure_range(values, digits=3):
+    low, high = min(values), max(values)
+    if f"{low:.{digits}g}" == f"{high:.{digits}g}":
+        return f"{low:.{digits}g}"
+    return f"{low:.{digits}g} to {high:.{digits}g}"
+
+
+def bench_folders(run, bench):
+    """Run folders of one bench with their corner, in corner order."""
+    found = {}
+    for folder in sorted((Path(run) / "spec" / bench).glob("*/")):
+        corner = corner_of(folder.name.replace("_", " "))
+        if corner not in CORNERS:
+            raise DatasheetError(f"{folder} names no corner")
+        found.setdefault(corner, []).append(folder)
+    if not found:
+        raise DatasheetError(f"{run}: no run folder of bench {bench}")
+    return [(corner, folder) for corner in CORNERS for folder in found.get(corner, [])]
+
+
+def wake_text(run):
+    """The wake-up step of normal operation, with the wake bench's READY time."""
+    folders = bench_folders(run, "wake")
+    ready = [once(folder, "ready_us") for _, folder in folders]
+    corners = list(dict.fromkeys(corner for corner, _ in folders))
+    return (f"READY rises {figure_range(ready, 4)} us after WAKE at {corner_words(corners)} "
+            f"(wake bench, {bench_view(run, 'wake')}).")
+
+
+JUNCTION = re.compile(r"^p-well junction at 0\.6 V and 1\.7 V: (\S+) fF, (\S+) fF\s*$")
+
+
+def junction_note(run):
+    """The isolbox bench's junction capacitance on OUT, which neither netlist carries."""
+    folders = bench_folders(run, "isolbox")
+    values = []
+    for _, folder in folders:
+        lines = [JUNCTION.match(line) for line in (folder / "run.log").read_text().splitlines()
+                 if line.startswith("p-well junction")]
+        if len(lines) != 1 or lines[0] is None:
+            raise DatasheetError(f"{folder}/run.log prints no single readable p-well junction line")
+        try:
+            values += [float(lines[0].group(1)), float(lines[0].group(2))]
+        except ValueError as exc:
+            raise DatasheetError(f"{folder}/run.log: the p-well junction is not a number") from exc
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise DatasheetError(f"{run}: a p-well junction capacitance is not a positive number")
+    corners = list(dict.fromkeys(corner for corner, _ in folders))
+    return (f"The follower's p-well junction from OUT to VDDA is {min(values):.0f} to {max(values):.0f} fF "
+            f"by the kit's model, with OUT at 0.6 V and 1.7 V, at {corner_words(corners)} (isolbox bench). "
+            f"It is in neither the schematic nor the extracted view, so no other figure here includes it.")
+
+
+def reset_lift_block(run):
+    """Hold above VBASE while reset is closed and IN stands high, from the reset_lift bench."""
+    folders = bench_folders(run, "reset_lift")
+    corners = list(dict.fromkeys(corner for corner, _ in folders))
+    lift = [once(folder, "reset_lift_mv") for _, folder in folders]
+    current = [once(folder, "reset_current_ua") for _, folder in folders]
+    rest_current = [once(folder, "rest_current_na") for _, folder in folders]
+    rest = []
+    for _, folder in folders:
+        values = printed(folder / "run.log", "rest_lift_mv")
+        if len(values) != 3:
+            raise DatasheetError(f"{folder}/run.log prints rest_lift_mv {len(values)} times, expected 3")
+        rest += values
+    for name, values in [("reset_lift_mv", lift), ("reset_current_ua", current), ("rest_current_na", rest_current)]:
+        if not all(value > 0 for value in values):
+            raise DatasheetError(f"{run}: {name} is not positive at every corner")
+    return (f"With reset closed and IN at 2.3 V, the OTA steers its whole tail current through the rectifier "
+            f"into the reset switch: {figure_range(current)} uA, which lifts hold {figure_range(lift)} mV above "
+            f"VBASE at {corner_words(corners)} (reset_lift bench, {bench_view(run, 'reset_lift')}). "
+            f"The lift lasts only while IN stands above hold. With IN back at the baseline, "
+            f"{figure_range(rest_current)} nA still flows and hold sits {figure_range(rest)} mV above VBASE, "
+            f"0.5 us after IN has returned as before the pulse.\n\n"
+            f"The lift does not reach the ADC. Reset is closed only in BIAS, SETTLE and CLEAR, and the ADC "
+            f"converts only in READY, with reset open. When reset opens while a pulse is still up, hold is "
+            f"below IN, so the loop charges it to the rest of that pulse as it would from VBASE.")
 
 
 def left_out_note(left_out):
@@ -854,7 +991,8 @@ def parse_arguments(argv):
     parser.add_argument("--runs", nargs="+", required=True,
                         help="whole signoff runs, one a configuration (build/signoff/NAME)")
     parser.add_argument("--plot-runs", nargs="*", default=[],
-                        help="single-bench runs (build/signoff/peakhold.sim.BENCH) to plot in place of the whole run's")
+                        help="single-bench runs (build/signoff/peakhold.sim.BENCH) to read in place of the whole "
+                             "run's, and for benches that no row runs")
     parser.add_argument("--records", default="records")
     parser.add_argument("--leave-out", nargs="*", default=[],
                         help="inputs not made yet: linearity_sweep, spectrum or a configuration's name")
@@ -912,22 +1050,30 @@ def main(argv=None):
 
     doc = Path(args.doc)
     sources = ", ".join(run_label(runs[name]) for name in order if name in runs)
-    note = "\n\n".join(part for part in [armed_drift_note(runs["peakhold"], pending),
-                                          left_out_note(args.leave_out)] if part)
+
+    def source(bench):
+        return plot_runs.get(bench, runs["peakhold"])
+
+    note = "\n\n".join(part for part in [junction_note(source("isolbox")), left_out_note(args.leave_out)] if part)
+    wake = wake_text(source("wake"))
     results = f"Generated by tools/datasheet.py from {sources}.\n\n{results_table(rows)}"
     if note:
         results += f"\n\n{note}"
     described = f"Generated by tools/datasheet.py from {sources}.\n\n{results_table(rows, describe=True)}"
     if note:
         described += f"\n\n{note}"
+    lift = f"{reset_lift_block(source('reset_lift'))}\n\n*Generated by tools/datasheet.py from {run_label(source('reset_lift'))}.*"
     blocks = {
+        "wake": f"- The channel raises WAKE. {wake} The bias has settled by then, and reset opens on the "
+                f"clock edge that raises READY.",
         "results": described,
         "plots": plots_block(runs, plot_runs, doc),
+        "reset_lift": lift,
         "model": model_block(args.records, args.leave_out, pending, doc, runs["peakhold"]),
         "pending": pending_list(pending, rows),
     }
     update_file(args.datasheet, blocks)
-    update_file(args.readme, {"results": results})
+    update_file(args.readme, {"wake": wake, "results": results, "cells": cells_table(ROOT / "build/gds")})
     for row in rows:
         print(f"{row['key']}: {' / '.join(row['cells'][corner] or '-' for corner in CORNERS)} {row['status']}")
     return 0
