@@ -214,8 +214,9 @@ specification, the plan and the landed files, with numbers worked from the kit's
      - The isolbox cannot pass LVS as planned: Magic's SG13G2 extraction has no isolbox
        device and signoff's LVS reader has no isolbox kind.
      - major
-     - The junction is left out of both views and listed as a 'tool:' row with the missing
-       0.17 to 0.20 pF named. The own isolbox row stands in for its leakage.
+     - The junction is left out of both views and listed as a 'tool:' row. Its capacitance
+       by the kit's model, 174 to 216 fF, is printed by the isolbox bench and quoted in the
+       datasheet. The own isolbox row stands in for its leakage.
      - isolbox_leakage row; isolbox-junction on signoff/pending
    * - R10
      - A long x wire is too small a layout fault to be caught, and under a layout fault signoff
@@ -236,3 +237,98 @@ specification, the plan and the landed files, with numbers worked from the kit's
      - major
      - core.limits.toml and analog.limits.toml are locked and copied unchanged.
      - ``signoff lock``
+
+Review of the drawn macro
+-------------------------
+
+The signed macro was read again as a design review: the cells, the layout scripts, the extracted
+netlists, the benches and their read times, the model and its fit, the README and datasheet
+against their runs, and a whole CI run on a clean clone. A pulse train and an overrange case that
+the design had never seen were run on the extracted analog path at the three corners. The
+figures that only the final run can give (the coupling, the feedthrough and every row) are not
+repeated here; they are in the results table of the README and the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R13
+     - A 1 V pulse read about 4 mV low on the extracted path once IN had returned to the
+       baseline, against well under 1 mV on the schematic. The core's layout ran IN beside fb
+       and the OTA's risers of IN and fb close together, so about 7 fF from IN to each of hold
+       and fb moved hold with the input.
+     - major
+     - IN is drawn away from hold and fb, with a VSS track or another metal layer between them
+       and no riser within 2 um. C(IN, hold) + C(IN, fb) is held to at most 0.5 fF.
+     - the build's coupling check, which reads C(IN, hold) and C(IN, fb) from the extracted
+       netlists and prints them; feedthrough bench, feedthrough row (at most 0.5 mV at every
+       corner)
+   * - R14
+     - No row saw R13, because every capture was read while IN was still near its top
+       (function 0.25 us after the peak, linearity 1.2 us, wake about 1 us). The ADC converts
+       after the pulse has gone.
+     - major
+     - Every capture is read 2.5 us after the input's peak, at hold and at OUT.
+     - function (capture_error_mv and out_error_mv), linearity, peaking, wake and the model's
+       capture deck, all read at 2.5 us
+   * - R15
+     - The model's hold capacitance was gm / (2 pi fbw) with gm and fbw taken at different
+       currents, so it absorbed R13 as loop lag, and its agreement row passed only because it
+       was read where the model was fitted.
+     - major
+     - The hold capacitance comes from the array and the extracted hold net, the input
+       coupling from the extracted C(IN, hold), and gm and fbw from one operating point.
+       Agreement is read 2.5 us after each peak, with a 500 mV pulse at 0.5 us peaking among
+       the cases.
+     - model bench, which prints fitted chold and fitted cin; model_agreement row
+   * - R16
+     - Claims untrue of the runs: the README gave the verdict as SIGNOFF OPEN while every
+       configuration ended SIGNOFF PASS, since armed drift was kept outside the rows;
+       ``make function`` failed on a clean clone; the datasheet labelled the model, logic and
+       flow rows with the wrong view and quoted the wake-up time and the isolbox junction
+       wrongly.
+     - minor
+     - armed_drift is a row with out_of_reach and stands on signoff/pending, so peakhold ends
+       SIGNOFF OPEN. Every make target installs the Python packages once and builds the
+       layouts, model and sequencer its benches need. tools/datasheet.py labels command
+       benches by what they simulate and quotes the wake-up time and the junction from the
+       runs.
+     - ``make function`` and ``make test`` on a clean clone; the README verdict against
+       ``signoff run``; tests/test_datasheet.py
+   * - R17
+     - late_pulse_mismatch ran at the fast corner only, while the late pulse's nominal error
+       is largest at slow.
+     - minor
+     - The row runs at the slow and fast corners.
+     - late_pulse_mismatch at slow and fast, 30 seeds each
+   * - R18
+     - The tests of the code that turns deck output into figures were built from the code's
+       own formulas, and no garbled, missing or partial input was tried.
+     - minor
+     - Tests with answers worked by hand on curves of another law, and damaged inputs that must
+       fail: a capture line that lost its amplitude, a run without its 1 V capture, a garbled
+       capture line and wave row, a missing spectrum and sweep file, damaged fit logs. Two
+       faults in tools/inl.py came to light and were fixed (design notes).
+     - tests/test_inl.py and tests/test_datasheet.py
+   * - R21
+     - A feedthrough row read as the held value's move while IN returns fails even with no
+       wiring: as IN falls, the fb device takes the whole tail current and its gate charge
+       leaves hold, about 1.7 mV for a 1 V pulse on the schematic core.
+     - major
+     - The term has its own line in the capture error budget and the fit takes it as offset.
+       The feedthrough row is read from 0.5 us after the peak, once the pair has finished
+       steering, to 2.5 us. The model carries a steering charge as a smooth function of
+       hold minus IN.
+     - feedthrough bench from 0.5 us; model_agreement at 2.5 us with the steering term
+   * - R23
+     - Reading 2.5 us after each peak lengthens the function and wake decks, and a planted
+       fault that reruns function at three corners would take CI past 30 minutes.
+     - minor
+     - Planted faults aim at short analog-only benches, and one lengthened run is timed
+       before the rest.
+     - CI time of the clean-clone run

@@ -969,9 +969,10 @@ def reset_lift_block(run):
     return (f"With reset closed and IN at 2.3 V, the OTA steers its whole tail current through the rectifier "
             f"into the reset switch: {figure_range(current)} uA, which lifts hold {figure_range(lift)} mV above "
             f"VBASE at {corner_words(corners)} (reset_lift bench, {bench_view(run, 'reset_lift')}). "
-            f"The lift lasts only while IN stands above hold. With IN back at the baseline, "
-            f"{figure_range(rest_current)} nA still flows and hold sits {figure_range(rest)} mV above VBASE, "
-            f"0.5 us after IN has returned as before the pulse.\n\n"
+            f"The lift is gone once IN is back. With IN at the baseline, before the pulse and "
+            f"0.5 us after its return alike, {figure_range(rest_current)} nA still flows and hold sits "
+            f"{figure_range(rest)} mV above VBASE, because the loop's static error would set hold a few "
+            f"millivolts above IN.\n\n"
             f"The lift does not reach the ADC. Reset is closed only in BIAS, SETTLE and CLEAR, and the ADC "
             f"converts only in READY, with reset open. When reset opens while a pulse is still up, hold is "
             f"below IN, so the loop charges it to the rest of that pulse as it would from VBASE.")
@@ -988,7 +989,7 @@ def left_out_note(left_out):
 
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", nargs="+", required=True,
+    parser.add_argument("--runs", nargs="+", default=[],
                         help="whole signoff runs, one a configuration (build/signoff/NAME)")
     parser.add_argument("--plot-runs", nargs="*", default=[],
                         help="single-bench runs (build/signoff/peakhold.sim.BENCH) to read in place of the whole "
@@ -1000,7 +1001,44 @@ def parse_arguments(argv):
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--blocks", nargs="+", choices=list(BLOCKS), default=[],
+                        help="regenerate only these blocks; wake, reset_lift and cells need no whole run")
     return parser.parse_args(argv)
+
+
+BLOCKS = {
+    "wake": ["datasheet", "readme"],
+    "results": ["datasheet", "readme"],
+    "plots": ["datasheet"],
+    "reset_lift": ["datasheet"],
+    "model": ["datasheet"],
+    "pending": ["datasheet"],
+    "cells": ["readme"],
+}
+# blocks that read the whole runs of every configuration
+WHOLE_RUN_BLOCKS = {"results", "plots", "model", "pending"}
+
+
+def read_runs(args, names):
+    runs = {}
+    for run in args.runs:
+        run = Path(run)
+        if not run.is_dir():
+            raise DatasheetError(f"no run folder {run}")
+        name = run.name.split(".", 1)[0]
+        if name not in names:
+            raise DatasheetError(f"{run} is a run of {name}, which has no configuration in {args.signoff}")
+        if name in runs:
+            raise DatasheetError(f"two runs of {name}: {runs[name]} and {run}")
+        if name in args.leave_out:
+            raise DatasheetError(f"{run} is a run of {name}, which is also to be left out")
+        runs[name] = run
+    for name in names:
+        if name not in runs and name not in args.leave_out:
+            raise DatasheetError(f"no run of configuration {name}; give one or leave it out")
+    if "peakhold" not in runs:
+        raise DatasheetError("the plots need a run of peakhold")
+    return runs
 
 
 def main(argv=None):
@@ -1013,25 +1051,11 @@ def main(argv=None):
     for name in args.leave_out:
         if name not in RECORDS and name not in names:
             raise DatasheetError(f"cannot leave out {name}: it is neither a records file nor a configuration")
-
-    runs = {}
-    for run in args.runs:
-        run = Path(run)
-        if not run.is_dir():
-            raise DatasheetError(f"no run folder {run}")
-        name = run.name.split(".", 1)[0]
-        if name not in names:
-            raise DatasheetError(f"{run} is a run of {name}, which has no configuration in {signoff}")
-        if name in runs:
-            raise DatasheetError(f"two runs of {name}: {runs[name]} and {run}")
-        if name in args.leave_out:
-            raise DatasheetError(f"{run} is a run of {name}, which is also to be left out")
-        runs[name] = run
-    for name in names:
-        if name not in runs and name not in args.leave_out:
-            raise DatasheetError(f"no run of configuration {name}; give one or leave it out")
-    if "peakhold" not in runs:
-        raise DatasheetError("the plots need a run of peakhold")
+    chosen = args.blocks or list(BLOCKS)
+    whole = bool(WHOLE_RUN_BLOCKS & set(chosen))
+    if whole and not args.runs:
+        raise DatasheetError(f"blocks {', '.join(sorted(WHOLE_RUN_BLOCKS & set(chosen)))} need --runs")
+    runs = read_runs(args, names) if whole or args.runs else {}
 
     plot_runs = {}
     for run in args.plot_runs:
@@ -1041,39 +1065,51 @@ def main(argv=None):
             raise DatasheetError(f"{run} is not a folder of one peakhold bench (peakhold.sim.BENCH)")
         plot_runs[match.group(1)] = run
 
-    pending = read_pending(signoff / "pending")
-    rows = []
-    order = ["peakhold"] + [name for name in names if name != "peakhold"]
-    for name in order:
-        config = read_config(signoff / f"{name}.toml")
-        rows += config_rows(config, runs.get(name), pending)
+    def source(bench):
+        if bench in plot_runs:
+            return plot_runs[bench]
+        if "peakhold" not in runs:
+            raise DatasheetError(f"no run of bench {bench}: give a whole run or build/signoff/peakhold.sim.{bench}")
+        return runs["peakhold"]
 
     doc = Path(args.doc)
-    sources = ", ".join(run_label(runs[name]) for name in order if name in runs)
+    texts = {}
+    if "wake" in chosen:
+        wake = wake_text(source("wake"))
+        texts["wake"] = {"readme": wake,
+                         "datasheet": f"- The channel raises WAKE. {wake} The bias has settled by then, and "
+                                      f"reset opens on the clock edge that raises READY."}
+    if "reset_lift" in chosen:
+        lift = reset_lift_block(source("reset_lift"))
+        texts["reset_lift"] = {"datasheet": f"{lift}\n\n*Generated by tools/datasheet.py from "
+                                            f"{run_label(source('reset_lift'))}.*"}
+    if "cells" in chosen:
+        texts["cells"] = {"readme": cells_table(ROOT / "build/gds")}
 
-    def source(bench):
-        return plot_runs.get(bench, runs["peakhold"])
+    rows = []
+    if whole:
+        pending = read_pending(signoff / "pending")
+        order = ["peakhold"] + [name for name in names if name != "peakhold"]
+        for name in order:
+            config = read_config(signoff / f"{name}.toml")
+            rows += config_rows(config, runs.get(name), pending)
+        sources = ", ".join(run_label(runs[name]) for name in order if name in runs)
+        note = "\n\n".join(part for part in [junction_note(source("isolbox")), left_out_note(args.leave_out)]
+                            if part)
+        results = f"Generated by tools/datasheet.py from {sources}.\n\n{results_table(rows)}"
+        described = f"Generated by tools/datasheet.py from {sources}.\n\n{results_table(rows, describe=True)}"
+        if note:
+            results += f"\n\n{note}"
+            described += f"\n\n{note}"
+        texts["results"] = {"readme": results, "datasheet": described}
+        texts["plots"] = {"datasheet": plots_block(runs, plot_runs, doc)}
+        texts["model"] = {"datasheet": model_block(args.records, args.leave_out, pending, doc, runs["peakhold"])}
+        texts["pending"] = {"datasheet": pending_list(pending, rows)}
 
-    note = "\n\n".join(part for part in [junction_note(source("isolbox")), left_out_note(args.leave_out)] if part)
-    wake = wake_text(source("wake"))
-    results = f"Generated by tools/datasheet.py from {sources}.\n\n{results_table(rows)}"
-    if note:
-        results += f"\n\n{note}"
-    described = f"Generated by tools/datasheet.py from {sources}.\n\n{results_table(rows, describe=True)}"
-    if note:
-        described += f"\n\n{note}"
-    lift = f"{reset_lift_block(source('reset_lift'))}\n\n*Generated by tools/datasheet.py from {run_label(source('reset_lift'))}.*"
-    blocks = {
-        "wake": f"- The channel raises WAKE. {wake} The bias has settled by then, and reset opens on the "
-                f"clock edge that raises READY.",
-        "results": described,
-        "plots": plots_block(runs, plot_runs, doc),
-        "reset_lift": lift,
-        "model": model_block(args.records, args.leave_out, pending, doc, runs["peakhold"]),
-        "pending": pending_list(pending, rows),
-    }
-    update_file(args.datasheet, blocks)
-    update_file(args.readme, {"wake": wake, "results": results, "cells": cells_table(ROOT / "build/gds")})
+    for target, path in [("datasheet", args.datasheet), ("readme", args.readme)]:
+        blocks = {name: text[target] for name, text in texts.items() if name in chosen and target in text}
+        if blocks:
+            update_file(path, blocks)
     for row in rows:
         print(f"{row['key']}: {' / '.join(row['cells'][corner] or '-' for corner in CORNERS)} {row['status']}")
     return 0

@@ -34,6 +34,15 @@ the same figures within 0.01 mV.
 
 No block stopped working or missed a row at a crossing, so no crossing was added as a row.
 
+The powerup figures in this table are stale. They were run before the powerup bench was changed
+to start from every node at 0 (uic) in place of an operating point that converged only through
+ngspice's transient fallback, and they do not match the bench as it stands: the last whole run
+of the present deck gives 1.18, 1.33 and 1.15 nA at the typical, slow and fast corners (results
+table of the README), where the table above gives 1.22 to 1.65 nA at the crossings. Every
+crossing in this table also predates the rerouting of IN away from hold and fb. The crossings
+are rerun with `make crossings` on the final layout, and this table is replaced with that run;
+until then it records the earlier layout and decks only.
+
 ## Armed level
 
 DR2's own row (armed drift at most 0 uV/us at 85 C) stays unmet. Reset leaves hold at VBASE,
@@ -51,3 +60,7 @@ approached. `make armed` holds the drawn analog path armed for 10 ms at 85 C at 
 A 50 mV pulse 10 ms after reset opens is still captured within 1.1 mV at every corner. A pulse
 smaller than the armed level at its arrival (about 12 mV after 10 ms at typical) would not be
 captured, so a channel that stays armed for milliseconds should clear before each window.
+
+These armed runs were made on the layout before IN was rerouted, and `make armed` is rerun on the
+final layout with the crossings. The armed_drift row of signoff/peakhold.toml judges the slope of
+hold over the first millisecond at every corner in CI.

@@ -32,8 +32,10 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
      meets the row. It does so by starting hold 12.1 mV above IN (2.2 mV without it) and leaving
      it 10.7 mV above IN after 1 ms (6.7 mV without it), which hides small pulses that the
      present design captures. It was not taken.
-  The row stays unmet with the present design's figures on the extracted path (+3.33, +2.26 and
-  +1.54 uV/us, droop bench in the whole run).
+  The row stays unmet on the extracted path (+3.33, +2.26 and +1.54 uV/us in the droop bench of
+  the whole run before IN was rerouted). It is now the armed_drift row of
+  signoff/peakhold.toml, judged at every corner, with these three attempts as its out_of_reach
+  records, and it stands on signoff/pending.
 - **.meas rounds to seven digits.** A two-point slope of the armed hold level read exactly zero.
   The droop bench now fits a least-squares line to the resampled full-precision vector.
 
@@ -74,9 +76,10 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
 - **The kit's isolbox diode stops the clocked transient.** With the follower's isolbox instance in
   place, the function deck stopped at 0.63 us at typical under every option set tried. Removing only
   the p-well diodes whose series resistance ends on a node without capacitance let it run through.
-  The follower now carries the p-well junction as an estimated 200 fF from OUT to VDDA, taken from
-  the kit's area and sidewall capacitance. The junction's reverse leakage (well under 1 nA) is not
-  in the schematic, so the sleep current leaves it out until the extracted isolbox returns.
+  The follower then carried the p-well junction as an estimated 200 fF from OUT to VDDA, taken
+  from the kit's area and sidewall capacitance. That capacitor is gone as well: the extraction
+  cannot carry an isolbox (see Layout below), so the junction is in neither view, and it stands on
+  signoff/pending with its leakage bounded by the isolbox_leakage row.
 - **Function run time.** Before: 9 min 56 s of CPU for one function run at the typical corner
   (11.5 us with the 20 MHz clock, 21,682 time points), `signoff sim signoff/peakhold.toml
   function --corner typical` on the deck of the first landing, with one other simulation on the
@@ -160,8 +163,9 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
 - **Isolbox in LVS.** Magic's SG13G2 extraction has no isolbox device, and signoff's LVS reader
   has no isolbox kind, so a schematic with the kit's isolbox stops the match. The kit's KLayout
   deck extracts the device but leaves its n-well terminal on a net of its own. The follower's
-  p-well junction (0.17 to 0.20 pF on OUT, kit model) is therefore in neither view. It is listed
-  on signoff/pending with its leakage bounded by the isolbox row.
+  p-well junction (174 to 216 fF on OUT by the kit's model, isolbox bench with OUT at 0.6 V and
+  1.7 V, typical, slow and fast at 85 C) is therefore in neither view. It is listed on
+  signoff/pending with its leakage bounded by the isolbox row.
 - **Hold array substrate.** Without substrate ties under the array's VSS strap, the extraction
   put 2.8 fF from hold onto a floating node. Five ties under the strap removed it.
 - **Shifters back to back.** With the rst shifter flipped directly under the sleep shifter, the
