@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work against the specification, by working concrete cases
 through it (headroom, range, stability and start-up at the worst corner, the logic's sequences,
 CI time). The table keeps each fault that held for the plan, its fix and the test or run of this
-project that covers it. A run that does not exist yet is named as pending; it is also on
+project that covers it. Every run named here now exists; what is still unmet stands on
 signoff/pending.
 
 .. list-table::
@@ -23,23 +23,24 @@ signoff/pending.
      - Rectifier 1:1 and an 8 uA tail, so the diode carries the whole charging current. C_x is
        held under 35 fF and printed by the loop bench. No cascode, since the OTA has five
        transistors.
-     - loop bench (pm_deg at 0.1 and 4 uA, c_x_ff) at every corner at -40, 27 and 85 C; the
-       extracted core is pending
+     - loop bench (pm_deg at 0.1 and 4 uA, c_x_ff) at every corner at -40, 27 and 85 C, on the
+       extracted core
    * - DR2
      - The rectifier output's off current flows into hold while armed and the loop can only
        source, so hold creeps up by tens of mV within milliseconds.
      - major
      - Leakage bleed: an off replica of the rectifier output, mirrored out of hold, so the net
        leakage flows out in every state. Rectifier output L of at least 2 um.
-     - droop bench (armed_drift_uv_per_us at 85 C, signed droop of a 50 mV and a 1 V capture)
+     - droop bench: armed_drift row (at 85 C, out of reach and on signoff/pending) and the
+       signed droop of a 50 mV and a 1 V capture
    * - DR3
      - A macro that captures nothing read as a perfect first pulse, since two failed captures
        agree.
      - major
      - capture_error_mv is a magnitude for each pulse. first_pulse_error_mv is printed against a
        reference capture after CLEAR and against its own input peak.
-     - planted fault rst_shifter_weak (tests/faults), which must fail the function row; signoff
-       judges the catch once the function row runs at fast, so it is pending
+     - planted fault rst_shifter_weak (tests/faults), which must fail the function row, judged
+       by signoff in ``signoff run signoff/peakhold.toml``
    * - DR4
      - The follower's body effect gives 2.8 to 3.8 mV of INL, and its bias point multiplies the
        sink's mismatch by the ratio of gm/ID.
@@ -52,7 +53,7 @@ signoff/pending.
        LVS passed.
      - major
      - The cell analog holds the fb strap and is drawn in the same step as core.
-     - pending: layout of core and analog, LVS of analog, function on its extract
+     - LVS of analog; function and every analog-path bench on its extract
    * - DR6
      - With VDDL absent and VDDA present, the shifter latches power up by mismatch and sleep can
        come up low, turning on 16 uA of bias.
@@ -114,8 +115,8 @@ the shortest run that shows it, at the typical corner unless the row says otherw
      - The rectifier output is 1.5 um wide (3 pA off at ff and 85 C) and the bleed is an off
        replica mirrored 1:5 out of hold, 24 times the output's off current at ff. Hold then
        settles about 3.7 mV above IN at ff. A larger ratio breaks the droop limit at fast.
-     - late_pulse row (a 50 mV pulse 1 ms after reset opens, at 85 C, every corner); the armed
-       drift row of DR2 is still unmet and stays on signoff/pending
+     - late_pulse row (a 50 mV pulse 1 ms after reset opens, at 85 C, every corner); the
+       armed_drift row of DR2 is still unmet and stays on signoff/pending
    * - SR2
      - With reset opened at the start of SETTLE, a 500 mV pulse with 0.5 us peaking that peaks
        just after the opening is held, and a 300 mV pulse 1 us after READY read 193 mV high.
@@ -178,8 +179,9 @@ specification, the plan and the landed files, with numbers worked from the kit's
      - DR2's armed-drift row measures the loop settling from below, since the loop's static
        error sets the armed level a few mV above IN.
      - minor
-     - The row stays unmet on signoff/pending with this analysis. A 10 ms armed run records
-       hold minus IN and a late 50 mV pulse.
+     - The armed_drift row stays unmet on signoff/pending with this analysis and its three
+       attempts as out of reach. A 10 ms armed run records hold minus IN and a late 50 mV
+       pulse.
      - ``make armed``, figures in doc/corners.md
    * - R5
      - The linearity and offset benches reached their operating point only through the

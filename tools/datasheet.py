@@ -923,7 +923,7 @@ def wake_text(run):
     ready = [once(folder, "ready_us") for _, folder in folders]
     corners = list(dict.fromkeys(corner for corner, _ in folders))
     return (f"READY rises {figure_range(ready, 4)} us after WAKE at {corner_words(corners)} "
-            f"(wake bench, {bench_view(run, 'wake')}).")
+            f"(wake bench in {run_label(run)}, {bench_view(run, 'wake')}).")
 
 
 JUNCTION = re.compile(r"^p-well junction at 0\.6 V and 1\.7 V: (\S+) fF, (\S+) fF\s*$")

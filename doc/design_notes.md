@@ -36,6 +36,11 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
   the whole run before IN was rerouted). It is now the armed_drift row of
   signoff/peakhold.toml, judged at every corner, with these three attempts as its out_of_reach
   records, and it stands on signoff/pending.
+- **Hold lifts while reset is closed.** With reset closed and IN at 2.3 V the OTA steers its whole
+  8 uA tail through the rectifier into the reset switch, which lifts hold 51.7 to 55.8 mV above
+  VBASE (reset_lift bench, extracted analog, `signoff sim signoff/peakhold.toml reset_lift` at the
+  three corners). Once IN is back at the baseline hold is within 0.25 mV of VBASE. Reset is open in
+  READY, where the ADC converts, so nothing was changed; the datasheet states the lift.
 - **.meas rounds to seven digits.** A two-point slope of the armed hold level read exactly zero.
   The droop bench now fits a least-squares line to the resampled full-precision vector.
 
@@ -153,6 +158,23 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
   linearity --corner slow` and `... offset --corner slow`).
   The powerup bench, whose supplies all start at 0, showed the same note in the whole run; it now
   starts from every node at 0 (uic), as a chip does, and its rows hold at every corner.
+
+## Measurement code and build
+
+- **A capture line that lost a field was skipped.** tools/inl.py took the capture lines of the
+  linearity log by a pattern of three fields and passed over any other line. An echo of an empty
+  variable (a capture line without its amplitude) dropped that capture unseen, and the fit ran on
+  the others; a log without its 1 V capture was fitted over a shorter range and passed. A line that
+  starts with "capture" must now parse, and the fit needs both ends of the 50 mV to 1 V range
+  (tests/test_inl.py).
+- **Command benches took the view of the cells they read.** The datasheet read each row's view
+  from the cell netlist in its run folder. The model bench's folders hold the extracted core and
+  analog that it fits, so its rows read "extracted core, extracted analog", and the logic and flow
+  folders hold only kit cells. A command bench now takes its label before any netlist is read.
+- **`make function` failed on a clean clone.** It depended on the sequencer's netlist only, while
+  signoff needs the drawn layouts and the compiled model, and the layout scripts import gdstk. Each
+  bench target now depends on what its benches need, and a stamp, build/python.stamp, installs
+  requirements.txt once. On a fresh clone `make layout model sequencer` ran through in 128 s.
 
 ## Layout
 
