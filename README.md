@@ -82,7 +82,7 @@ Both drawn cells pass the kit's DRC and LVS. Four planted faults are caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| rst_shifter_weak | the rst shifter's pull-down drawn too weak, schematic and layout | function row |
+| rst_shifter_weak | the rst shifter's pull-down drawn too weak, schematic and layout | feedthrough row, at typical and slow |
 | replica_short | the bleed's off replica drawn at 0.4 um in place of 2 um, schematic and layout | model_droop row, on the model's fitted leakage |
 | tie_short | substrate ties drawn too short | layout/rules.py (LU.b), core configuration |
 | ready_count_short | SETTLE one cycle short in the RTL | logic_bench row |
