@@ -78,8 +78,8 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
 - **Operating point at ss and -40 C.** The first Newton step gave NaN on every node. The two
   whole-circuit decks skip the plain operating-point iteration (noopiter) and add 10 TOhm from every
   node to ground (rshunt=1e13), 0.2 pA on hold against a bleed of 4 to 73 pA.
-- **The kit's isolbox diode stops the clocked transient.** With the follower's isolbox instance in
-  place, the function deck stopped at 0.63 us at typical under every option set tried. Removing only
+- **The kit's isolbox diode stopped the clocked transient.** With the follower's isolbox instance in
+  the first schematic, the function deck stopped at 0.63 us at typical under every option set tried. Removing only
   the p-well diodes whose series resistance ends on a node without capacitance let it run through.
   The follower then carried the p-well junction as an estimated 200 fF from OUT to VDDA, taken
   from the kit's area and sidewall capacitance. That capacitor is gone as well: the extraction
@@ -188,6 +188,17 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
   p-well junction (174 to 216 fF on OUT by the kit's model, isolbox bench with OUT at 0.6 V and
   1.7 V, typical, slow and fast at 85 C) is therefore in neither view. It is listed on
   signoff/pending with its leakage bounded by the isolbox row.
+- **The isolbox through signoff's own extraction.** We tried once to carry the kit's isolbox in
+  the signed views. With the device in the follower's schematic, signoff extracts the core with
+  the kit's KLayout deck, but its lvs check stops ("xfollower/xiso uses isolbox, which is neither
+  a defined subcircuit nor a device of the kit"), and Magic cannot extract analog at all. With the
+  device only in an own netlist under the `extracted` key (Magic's core netlist with the kit's
+  isolbox added by hand), pex refuses that netlist as no extraction of the schematic. The
+  simulation is no longer the obstacle: the function bench on the extracted analog path with the
+  isolbox added by hand ran through at typical (8 min 11 s, capture errors 0.41 to 1.46 mV against
+  0.36 to 1.45 mV without it) and at fast (8 min 52 s, 0.25 to 1.72 mV), with the read times of
+  the deck before captures were read 2.5 us after the peak. The junction stays on signoff/pending
+  as a 'tool:' row.
 - **Hold array substrate.** Without substrate ties under the array's VSS strap, the extraction
   put 2.8 fF from hold onto a floating node. Five ties under the strap removed it.
 - **Shifters back to back.** With the rst shifter flipped directly under the sleep shifter, the
