@@ -215,6 +215,26 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
   estimated, and nl 12.7 fF against 2 fF, most of it the load's gate poly over its n-well. The
   extracted core keeps 56.2 deg of phase margin at its worst (fast, 27 C), with 31.0 to 31.6 fF
   on x (`signoff sim signoff/core.toml loop`).
+- **IN beside fb and hold.** A pulse train on the extracted analog path read a 1 V pulse 4.1 to
+  4.4 mV low once IN was back at the baseline, against 0.4 to 0.7 mV on the schematic. The
+  extraction carried 7.5 fF from in to hold in analog and 7.3 fF from in to fb in core, because
+  core.py ran in and fb as parallel Metal2 about 0.3 um apart for about 17 um over the bias block
+  and the OTA's in and fb risers stood 0.7 um apart. IN now joins its two pair halves on a Metal3
+  riser at the OTA's left edge and runs alone to the core's edge. fb leaves the OTA at the bottom
+  right corner, dropping on Metal4 through the tail block over a VSS Metal3 shield where it
+  crosses IN's track, and analog's strap joins it to the hold band from there. The coupling fell
+  to 0.26 fF in each cell (`make coupling`).
+- **Gate poly coupling inside the cross-quad.** After the reroute, 0.26 fF from in to fb was left,
+  and the VSS shield at the crossing accounted for only 0.015 fF of it. Magic's extraction counts
+  the sidewall coupling of gate poly, and in the cross-quad the in and fb gates faced each other
+  across a shared source (0.049 fF a row on a bare test row). Each pair row now has a middle
+  dummy tied to tail (dummy, in, in, dummy, fb, fb, dummy), which took the coupling to 0.18 fF in
+  core and in analog. The OTA grew by 2.38 um, and the worst phase margin on the extracted core
+  moved from 56.16 to 56.07 deg (fast, 27 C).
+- **The planted shifter fault at 85 C.** With its weak pull-down the rst shifter still flips at
+  85 C, so the droop bench's late_pulse row, which waits 1 ms at 85 C, read 1.2 to 1.3 mV at every
+  corner and did not catch it. The fault is judged on the feedthrough row, where reset stays
+  closed at typical and slow and the loop's lift of hold under the 1 V pulse reads about 50 mV.
 
 ## Model
 
