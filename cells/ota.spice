@@ -4,7 +4,8 @@
 * gm/ID 16 at L=2 (nmos typical): 0.2 uA/um at 4 uA a side
 * Two fingers share one drain, which halves the drain junction on x.
 * Drawn as a cross-quad: each device is two halves of two 5 um fingers around one drain, placed
-* diagonally, with dummy fingers at the row ends.
+* diagonally, with dummy fingers at the row ends and one between the in and fb halves of each row,
+* so no in gate faces an fb gate.
 xm1 nl fb tail vss sg13_hv_nmos w=20u l=2u ng=2
 xm2 x in tail vss sg13_hv_nmos w=20u l=2u ng=2
 
