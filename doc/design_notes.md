@@ -32,8 +32,15 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
      meets the row. It does so by starting hold 12.1 mV above IN (2.2 mV without it) and leaving
      it 10.7 mV above IN after 1 ms (6.7 mV without it), which hides small pulses that the
      present design captures. It was not taken.
-  The row stays unmet with the present design's figures on the extracted path (+3.33, +2.26 and
-  +1.54 uV/us, droop bench in the whole run).
+  The row stays unmet on the extracted path (+3.33, +2.26 and +1.54 uV/us in the droop bench of
+  the whole run before IN was rerouted). It is now the armed_drift row of
+  signoff/peakhold.toml, judged at every corner, with these three attempts as its out_of_reach
+  records, and it stands on signoff/pending.
+- **Hold lifts while reset is closed.** With reset closed and IN at 2.3 V the OTA steers its whole
+  8 uA tail through the rectifier into the reset switch, which lifts hold 51.7 to 55.8 mV above
+  VBASE (reset_lift bench, extracted analog, `signoff sim signoff/peakhold.toml reset_lift` at the
+  three corners). Once IN is back at the baseline hold is within 0.25 mV of VBASE. Reset is open in
+  READY, where the ADC converts, so nothing was changed; the datasheet states the lift.
 - **.meas rounds to seven digits.** A two-point slope of the armed hold level read exactly zero.
   The droop bench now fits a least-squares line to the resampled full-precision vector.
 
@@ -71,12 +78,13 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
 - **Operating point at ss and -40 C.** The first Newton step gave NaN on every node. The two
   whole-circuit decks skip the plain operating-point iteration (noopiter) and add 10 TOhm from every
   node to ground (rshunt=1e13), 0.2 pA on hold against a bleed of 4 to 73 pA.
-- **The kit's isolbox diode stops the clocked transient.** With the follower's isolbox instance in
-  place, the function deck stopped at 0.63 us at typical under every option set tried. Removing only
+- **The kit's isolbox diode stopped the clocked transient.** With the follower's isolbox instance in
+  the first schematic, the function deck stopped at 0.63 us at typical under every option set tried. Removing only
   the p-well diodes whose series resistance ends on a node without capacitance let it run through.
-  The follower now carries the p-well junction as an estimated 200 fF from OUT to VDDA, taken from
-  the kit's area and sidewall capacitance. The junction's reverse leakage (well under 1 nA) is not
-  in the schematic, so the sleep current leaves it out until the extracted isolbox returns.
+  The follower then carried the p-well junction as an estimated 200 fF from OUT to VDDA, taken
+  from the kit's area and sidewall capacitance. That capacitor is gone as well: the extraction
+  cannot carry an isolbox (see Layout below), so the junction is in neither view, and it stands on
+  signoff/pending with its leakage bounded by the isolbox_leakage row.
 - **Function run time.** Before: 9 min 56 s of CPU for one function run at the typical corner
   (11.5 us with the 20 MHz clock, 21,682 time points), `signoff sim signoff/peakhold.toml
   function --corner typical` on the deck of the first landing, with one other simulation on the
@@ -151,6 +159,23 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
   The powerup bench, whose supplies all start at 0, showed the same note in the whole run; it now
   starts from every node at 0 (uic), as a chip does, and its rows hold at every corner.
 
+## Measurement code and build
+
+- **A capture line that lost a field was skipped.** tools/inl.py took the capture lines of the
+  linearity log by a pattern of three fields and passed over any other line. An echo of an empty
+  variable (a capture line without its amplitude) dropped that capture unseen, and the fit ran on
+  the others; a log without its 1 V capture was fitted over a shorter range and passed. A line that
+  starts with "capture" must now parse, and the fit needs both ends of the 50 mV to 1 V range
+  (tests/test_inl.py).
+- **Command benches took the view of the cells they read.** The datasheet read each row's view
+  from the cell netlist in its run folder. The model bench's folders hold the extracted core and
+  analog that it fits, so its rows read "extracted core, extracted analog", and the logic and flow
+  folders hold only kit cells. A command bench now takes its label before any netlist is read.
+- **`make function` failed on a clean clone.** It depended on the sequencer's netlist only, while
+  signoff needs the drawn layouts and the compiled model, and the layout scripts import gdstk. Each
+  bench target now depends on what its benches need, and a stamp, build/python.stamp, installs
+  requirements.txt once. On a fresh clone `make layout model sequencer` ran through in 128 s.
+
 ## Layout
 
 - **OTA dummies.** The dummy fingers at the ends of the cross-quad share diffusion with tail.
@@ -160,8 +185,20 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
 - **Isolbox in LVS.** Magic's SG13G2 extraction has no isolbox device, and signoff's LVS reader
   has no isolbox kind, so a schematic with the kit's isolbox stops the match. The kit's KLayout
   deck extracts the device but leaves its n-well terminal on a net of its own. The follower's
-  p-well junction (0.17 to 0.20 pF on OUT, kit model) is therefore in neither view. It is listed
-  on signoff/pending with its leakage bounded by the isolbox row.
+  p-well junction (174 to 216 fF on OUT by the kit's model, isolbox bench with OUT at 0.6 V and
+  1.7 V, typical, slow and fast at 85 C) is therefore in neither view. It is listed on
+  signoff/pending with its leakage bounded by the isolbox row.
+- **The isolbox through signoff's own extraction.** We tried once to carry the kit's isolbox in
+  the signed views. With the device in the follower's schematic, signoff extracts the core with
+  the kit's KLayout deck, but its lvs check stops ("xfollower/xiso uses isolbox, which is neither
+  a defined subcircuit nor a device of the kit"), and Magic cannot extract analog at all. With the
+  device only in an own netlist under the `extracted` key (Magic's core netlist with the kit's
+  isolbox added by hand), pex refuses that netlist as no extraction of the schematic. The
+  simulation is no longer the obstacle: the function bench on the extracted analog path with the
+  isolbox added by hand ran through at typical (8 min 11 s, capture errors 0.41 to 1.46 mV against
+  0.36 to 1.45 mV without it) and at fast (8 min 52 s, 0.25 to 1.72 mV), with the read times of
+  the deck before captures were read 2.5 us after the peak. The junction stays on signoff/pending
+  as a 'tool:' row.
 - **Hold array substrate.** Without substrate ties under the array's VSS strap, the extraction
   put 2.8 fF from hold onto a floating node. Five ties under the strap removed it.
 - **Shifters back to back.** With the rst shifter flipped directly under the sleep shifter, the
@@ -178,6 +215,26 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
   estimated, and nl 12.7 fF against 2 fF, most of it the load's gate poly over its n-well. The
   extracted core keeps 56.2 deg of phase margin at its worst (fast, 27 C), with 31.0 to 31.6 fF
   on x (`signoff sim signoff/core.toml loop`).
+- **IN beside fb and hold.** A pulse train on the extracted analog path read a 1 V pulse 4.1 to
+  4.4 mV low once IN was back at the baseline, against 0.4 to 0.7 mV on the schematic. The
+  extraction carried 7.5 fF from in to hold in analog and 7.3 fF from in to fb in core, because
+  core.py ran in and fb as parallel Metal2 about 0.3 um apart for about 17 um over the bias block
+  and the OTA's in and fb risers stood 0.7 um apart. IN now joins its two pair halves on a Metal3
+  riser at the OTA's left edge and runs alone to the core's edge. fb leaves the OTA at the bottom
+  right corner, dropping on Metal4 through the tail block over a VSS Metal3 shield where it
+  crosses IN's track, and analog's strap joins it to the hold band from there. The coupling fell
+  to 0.26 fF in each cell (`make coupling`).
+- **Gate poly coupling inside the cross-quad.** After the reroute, 0.26 fF from in to fb was left,
+  and the VSS shield at the crossing accounted for only 0.015 fF of it. Magic's extraction counts
+  the sidewall coupling of gate poly, and in the cross-quad the in and fb gates faced each other
+  across a shared source (0.049 fF a row on a bare test row). Each pair row now has a middle
+  dummy tied to tail (dummy, in, in, dummy, fb, fb, dummy), which took the coupling to 0.18 fF in
+  core and in analog. The OTA grew by 2.38 um, and the worst phase margin on the extracted core
+  moved from 56.16 to 56.07 deg (fast, 27 C).
+- **The planted shifter fault at 85 C.** With its weak pull-down the rst shifter still flips at
+  85 C, so the droop bench's late_pulse row, which waits 1 ms at 85 C, read 1.2 to 1.3 mV at every
+  corner and did not catch it. The fault is judged on the feedthrough row, where reset stays
+  closed at typical and slow and the loop's lift of hold under the 1 V pulse reads about 50 mV.
 
 ## Model
 
