@@ -67,21 +67,29 @@ clean:
 
 # RECORDS OUTSIDE CI
 # Each block's shortest bench at the crossings of the specification's ranges, and the armed
-# level over 10 ms at 85 C. Logs go to build/records; the figures are kept in doc/corners.md.
+# level over 10 ms at 85 C. Each run has its own folder under build/records, so `make -j8
+# crossings` runs them side by side; the figures are kept in doc/corners.md.
 CROSSING_BENCHES := loop offset sleep powerup function
 CROSSING_CORNERS := ss_cold ff_hot_low tt_bcs tt_wcs
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/records/$(bench).$(corner).log))
 
-crossings: sequencer layout model
-	mkdir -p build/records
-	@set -e; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-		echo "== $$bench at $$corner"; \
-		signoff sim records/crossings.toml $$bench --corner $$corner | tee build/records/$$bench.$$corner.log; \
-	done; done
+crossings: $(CROSSING_RUNS)
 
-armed: layout model
-	mkdir -p build/records
-	@set -e; for corner in typical slow fast; do \
-		echo "== armed at $$corner, 85 C"; \
-		signoff sim records/crossings.toml armed --corner $$corner --at temp=85 | tee build/records/armed.$$corner.log; \
-		grep -h "armed hold\|late 50" build/signoff/crossings.sim.armed/spec/armed/*/run.log | tee -a build/records/armed.$$corner.log; \
-	done
+build/records/%.log: sequencer layout model
+	mkdir -p $(@D)
+	signoff sim records/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		-j 1 --out build/records/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+	@grep -h "^row " $@ || true
+
+ARMED_RUNS := $(foreach corner,typical slow fast,build/records/armed.$(corner).log)
+
+armed: $(ARMED_RUNS)
+
+build/records/armed.%.log: layout model
+	mkdir -p $(@D)
+	signoff sim records/crossings.toml armed --corner $* --at temp=85 -j 1 --out build/records/armed.$* \
+		> $@.part 2>&1 || { cat $@.part; exit 1; }
+	grep -h "armed hold\|late 50" build/records/armed.$*/spec/armed/*/run.log >> $@.part
+	mv $@.part $@
+	@cat $@

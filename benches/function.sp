@@ -104,6 +104,10 @@ let error3 = abs(held3 - peak3) * 1000
 let out_error1 = abs(out1 - outref1 - (peak1 - 1.3)) * 1000
 let out_error2 = abs(out2 - outref1 - (peak2 - 1.3)) * 1000
 let out_error3 = abs(out3 - outref2 - (peak3 - 1.3)) * 1000
+* the follower's gain from its reference level to each capture, which out_error_mv includes
+let fgain1 = (out1 - outref1) / (held1 - holdref1)
+let fgain2 = (out2 - outref1) / (held2 - holdref1)
+let fgain3 = (out3 - outref2) / (held3 - holdref2)
 let power = (-idda * vsupply + ibias_avg * 3.3) * 1e6
 let left1 = (inread1 - 1.3) / amp1 * 100
 let left2 = (inread2 - 1.3) / amp2 * 100
@@ -117,6 +121,7 @@ echo "out_error_mv = $&out_error3"
 echo "active_power_uw = $&power"
 echo "READY edges (s): $&t_ready $&t_ready2"
 echo "follower reference, OUT and hold before each READY (V): $&outref1 $&holdref1 $&outref2 $&holdref2"
+echo "follower gain, OUT over hold from the reference to each capture: $&fgain1 $&fgain2 $&fgain3"
 echo "IN above baseline at each read (% of the pulse): $&left1 $&left2 $&left3"
 echo "x node at the end of charging (V): $&xend1 $&xend2 $&xend3"
 echo "load diode node at the end of charging (V): $&loadend1 $&loadend2 $&loadend3"

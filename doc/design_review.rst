@@ -317,7 +317,9 @@ repeated here; they are in the results table of the README and the datasheet.
        fail: a capture line that lost its amplitude, a run without its 1 V capture, a garbled
        capture line and wave row, a missing spectrum and sweep file, damaged fit logs. Two
        faults in tools/inl.py came to light and were fixed (design notes).
-     - tests/test_inl.py and tests/test_datasheet.py
+     - tests/test_inl.py, tests/test_datasheet.py, tests/test_fit.py (a bowed and a stepped
+       static transfer, a two-pole response, damaged logs) and tests/test_records.py (a missing
+       model run)
    * - R21
      - A feedthrough row read as the held value's move while IN returns fails even with no
        wiring: as IN falls, the fb device takes the whole tail current and its gate charge

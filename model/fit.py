@@ -28,6 +28,8 @@ FIRST_US = 1.6
 CYCLE_US = 5.5
 RELEASE_US = 1.1
 READ_AFTER_PEAK_US = 2.5
+# parameters that fit.py writes from the corner rather than from a run
+SET_FROM_CORNER = {"vrst": "VDDL/2, the middle of rst's swing"}
 RESET_AFTER_READ_US = 0.1
 RESET_WIDTH_US = 0.5
 PEAKING_US = 1.0
@@ -624,7 +626,10 @@ def main():
         return 1
 
     for name, value in params.items():
-        print(f"fitted {name} = {value:.6g}")
+        if name in SET_FROM_CORNER:
+            print(f"set {name} = {value:.6g} ({SET_FROM_CORNER[name]}, not fitted)")
+        else:
+            print(f"fitted {name} = {value:.6g}")
     print(f"drawn array plus hold net: {notes['units']} units of {notes['unit'] * 1e15:.2f} fF and "
           f"{notes['hold_wiring'] * 1e15:.2f} fF of extracted wiring on hold and fb (core) = "
           f"{notes['drawn'] * 1e12:.4f} pF; fitted chold is {(params['chold'] / notes['drawn'] - 1) * 100:+.2f} % off it")

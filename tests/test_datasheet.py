@@ -462,3 +462,37 @@ def test_spectrum_heights_out_of_order_fail(tmp_path):
     path.write_text("height_mv,counts\n150.02,3\n150.0,4\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.plot_spectrum(path, tmp_path / "spectrum.png")
+
+
+def test_held_figures():
+    text = datasheet.held_block(BENCH_RUN)
+    assert "hold moves -1.4 to -1.93 mV at the typical, slow and fast corners" in text
+    assert "by at most 0.145 mV" in text
+    assert "extracted analog" in text
+
+
+def test_held_worst_feedthrough_in_either_order(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(BENCH_RUN / "spec" / "feedthrough", run / "spec" / "feedthrough")
+    fast = run / "spec" / "feedthrough" / "fast" / "run.log"
+    typical = run / "spec" / "feedthrough" / "typical" / "run.log"
+    fast_text, typical_text = fast.read_text(), typical.read_text()
+    fast.write_text(typical_text)
+    typical.write_text(fast_text.replace("feedthrough_mv = 0.085", "feedthrough_mv = -0.31"))
+    assert "by at most 0.31 mV" in datasheet.held_block(run)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("steering move", "steering"),
+    lambda text: text.replace("(mV): -1.93", "(mV): soon"),
+    lambda text: text.replace("(mV): -1.93", "(mV): 1.93"),
+    lambda text: text.replace("feedthrough_mv = 0.085\n", ""),
+    lambda text: text.replace("feedthrough_mv = 0.085", "feedthrough_mv = nan"),
+])
+def test_held_with_a_damaged_log_fails(tmp_path, damage):
+    run = tmp_path / "run"
+    shutil.copytree(BENCH_RUN / "spec" / "feedthrough", run / "spec" / "feedthrough")
+    log = run / "spec" / "feedthrough" / "fast" / "run.log"
+    log.write_text(damage(log.read_text()))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.held_block(run)

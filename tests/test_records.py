@@ -48,3 +48,11 @@ def test_pulse_deck_schedule(tmp_path):
     assert "1.000000 * shaped(time, 7.100u, 1u)" in text
     assert "ndut in hold out vbase rst_in 0 peakhold_fit" in text
     assert f".include {tmp_path / 'model_params.sp'}" in text
+
+
+def test_records_without_the_model_run_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["records.py", "--fit", str(tmp_path / "no_run"), "--out",
+                                      str(tmp_path / "out"), "--work", str(tmp_path / "work"), "spectrum"])
+    assert records.main() == 1
+    assert "header.spice is missing" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

@@ -187,15 +187,24 @@ violations.
 ## Model
 
 model/peakhold.va is a continuous-time Verilog-A model of the path from IN to OUT, compiled by
-OpenVAF. A soft rectifier turns the loop error into a charging current, limited to imax, into the
-hold capacitance. Leakage flows out of hold, a reset switch closes to VBASE, and OUT follows hold
-with the follower's gain and offset. The model's header gives the equations and the source of
-each parameter.
+OpenVAF. A soft rectifier turns the loop error into a charging current, limited to imax and one
+pole behind its target, into the hold capacitance. A small capacitance from IN to hold carries
+IN's feedthrough, and the pair's steering charge leaves hold as hold rises above its balance
+point. Leakage flows out of hold, a reset switch closes to VBASE, and OUT follows hold with the
+follower's gain and offset. The model's header gives the equations and the source of each
+parameter.
 
-The model bench (model/fit.py) fits the parameters from short runs of the extracted cells at the
-same corner and prints each one as `fitted NAME = VALUE`; doc/datasheet.md tables them. It then
-runs the model and the transistors on the same captures and prints the largest difference at OUT
-(model_agreement), and the model's droop after a 50 mV and a 1 V capture (model_droop). Records
+The model bench (model/fit.py) fits thirteen parameters from short runs of the extracted cells at
+the same corner and prints each as `fitted NAME = VALUE`: the static gain and offset, the
+rectifier's gm, current limit and pole from one operating point at one charging current, the hold
+capacitance chold from the drawn array and the extracted hold net (printed with its distance from
+them), cin from the extracted C(IN, hold), the steering charge and its width from the
+transistors' move of hold between 0.1 and 0.5 us after the peak, the leakage and the follower's
+gain and offset. vrst is printed as set, VDDL/2 of the corner; vsmooth, wrst, ron and rout are
+chosen, each with its reason in the model's header. The bench then runs the model and the
+transistors on the same captures, read 2.5 us after each input peak, and prints the largest
+difference at OUT (model_agreement) and the shift of a 500 mV capture at 0.5 us against 1 us
+peaking on both, and the model's droop after a 50 mV and a 1 V capture (model_droop). Records
 too long for CI use the model: `make sweep` and `make spectrum` write records/linearity_sweep.csv
 and records/spectrum.csv with the command that made them, and the datasheet plots both.
 

@@ -245,10 +245,23 @@ analog, and from runs of model/fit.py on the same folders.
   own, placed from the loop bench's crossover and phase margin (6.2 MHz at typical, gm 59 uS,
   2.2 pF). It held 1 V pulses 2.2 mV high where the transistors hold them 3.4 mV low, 5.5 mV apart
   at OUT. The real node is not linear: near the peak its diode runs in subthreshold and turns off
-  within a few tens of millivolts, so the charge left on it does not ring into hold. The model is
-  now a single-pole loop whose bandwidth is the measured crossover (3.68 MHz at typical), which
-  puts the hold capacitance that the loop sees at gm / (2 pi f) = 2.57 pF. Agreement is 0.74 mV
-  at typical (0.62 to 1.68 mV in the 85 C runs of each corner).
+  within a few tens of millivolts, so the charge left on it does not ring into hold. The model
+  became a single-pole loop; how its hold capacitance was first set is the next note.
+- **Hold capacitance fitted as loop lag.** The single-pole model took its hold capacitance as
+  gm / (2 pi f) with gm and the crossover f read at different currents: 2.57 pF against 2.1 pF
+  drawn. It matched the transistors only where both were read, 0.25 us after each peak, because
+  the extra capacitance mimicked IN's coupling to hold in the first layout; it was 2.45 mV off the
+  transistors 0.3 us after the peak and 1.0 mV at 3 us, and its 0.5 us-peaking shift was 6.4 mV
+  against 1.0 mV on transistors. Fix: chold is measured at hold (the array's units and the extracted wiring on hold
+  and fb), cin is the extracted C(IN, hold), gm and the pole come from one operating point at
+  0.3 uA, and the pair's steering charge is a term of its own, fitted from the transistors' move
+  of hold between 0.1 and 0.5 us after a 50 mV and a 1 V peak. On the rerouted layout the model
+  bench at typical (`signoff sim signoff/peakhold.toml model --corner typical`) prints chold
+  2.128 pF, 1.7 % above the drawn 2.092 pF, cin 0.18 fF, steering -1.627 mV on transistors
+  against -1.653 mV on the model at 1 V, and agreement 0.776 mV at 27 C and 1.050 mV at 85 C,
+  all read 2.5 us after each peak. The one shape it still misses is the 500 mV pulse at 0.5 us
+  peaking: -1.04 mV against 1 us on transistors, +0.38 mV on the model, a difference that stays
+  inside the agreement row.
 - **A clipped exponent limited the charge current.** The soft rectifier was first written as
   ln(1 + exp(min(v / vs, 80))), which caps the current at 80 gm vs (0.5 uA) and held a 1 V pulse
   640 mV low. It is now max(v, 0) + vs ln(1 + exp(-|v| / vs)), which has no growing exponent.
