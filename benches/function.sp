@@ -11,7 +11,8 @@
 .param twake = 0.1u
 .param tpk = 1u tread = 2.5u
 .param tp1 = 2.35u tp2 = 5.9u tp3 = 10.7u
-.param tclear = 9.45u
+* CLEAR at 9.46 us: with 9.45 us the typical run stopped at 9.575 us in a clock edge (PSP, design notes)
+.param tclear = 9.46u
 .param amp1 = 0.05 amp2 = 0.5 amp3 = 1.0
 .param tr1 = {tp1 + tpk + tread} tr2 = {tp2 + tpk + tread} tr3 = {tp3 + tpk + tread}
 .param tstop = {tr3 + 50n}
