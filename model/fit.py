@@ -43,6 +43,7 @@ SHORT_AMPLITUDE_MV = 500
 STEER_FROM_US, STEER_TO_US = 0.1, 0.5
 STEER_SMALL_MV, STEER_LARGE_MV = 50, 1000
 STEER_PROBE_C = 4e-15
+STEER_MISFIT_V = 0.05e-3   # small pulse's move left unmatched at the closest width
 STEER_WIDTHS_V = [0.005, 0.01, 0.02, 0.03, 0.05, 0.07, 0.1, 0.15, 0.2, 0.3]
 
 CHOLD_TOLERANCE = 0.10
@@ -379,6 +380,12 @@ def fit_steering(targets, base, probes, probe_charge):
             return q0 + share * (q1 - q0), width
     if candidates[-1][2] == 0:
         return candidates[-1][1], candidates[-1][0]
+    # Where the transistors' small move lies just beyond the widest probe's, the step is nearly
+    # linear there; the closest width serves if it misses the small move by little.
+    if candidates:
+        width, charge, misfit = min(candidates, key=lambda candidate: abs(candidate[2]))
+        if abs(misfit) <= STEER_MISFIT_V:
+            return charge, width
     raise FitError(f"steering: no width from {probes[0][0] * 1e3:g} to {probes[-1][0] * 1e3:g} mV gives the "
                    f"transistors' moves, {targets[0] * 1e3:+.3f} mV at the small and {targets[1] * 1e3:+.3f} mV "
                    f"at the large pulse")

@@ -379,3 +379,15 @@ def test_command_without_signoff_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDDL"):
         monkeypatch.delenv(name, raising=False)
     assert fit.main() == 1
+
+
+def test_steering_takes_the_closest_width_within_its_misfit():
+    # No width crosses: the widest probe leaves the small move 5 uV beyond the transistors'.
+    charge, width = fit.fit_steering((-0.195e-3, -2e-3), (0.0, 0.0), step_probes(0.1), 1e-15)
+    assert charge == pytest.approx(2e-15)
+    assert width == pytest.approx(0.04)
+
+
+def test_steering_closest_width_beyond_its_misfit_is_refused():
+    with pytest.raises(fit.FitError, match="no width"):
+        fit.fit_steering((-0.14e-3, -2e-3), (0.0, 0.0), step_probes(0.1), 1e-15)

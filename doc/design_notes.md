@@ -32,10 +32,10 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
      meets the row. It does so by starting hold 12.1 mV above IN (2.2 mV without it) and leaving
      it 10.7 mV above IN after 1 ms (6.7 mV without it), which hides small pulses that the
      present design captures. It was not taken.
-  The row stays unmet on the extracted path (+3.33, +2.26 and +1.54 uV/us in the droop bench of
-  the whole run before IN was rerouted). It is now the armed_drift row of
-  signoff/peakhold.toml, judged at every corner, with these three attempts as its out_of_reach
-  records, and it stands on signoff/pending.
+  The row stays unmet on the extracted path (+3.35, +2.28 and +1.55 uV/us in the droop bench of
+  the clean-clone run of the rerouted layout). It is now the armed_drift row of
+  signoff/peakhold.toml, judged at every corner, with these three attempts recorded in
+  records/armed_drift/ as its out_of_reach records, and it stands on signoff/pending.
 - **Hold lifts while reset is closed.** With reset closed and IN at 2.3 V the OTA steers its whole
   8 uA tail through the rectifier into the reset switch, which lifts hold 51.7 to 55.8 mV above
   VBASE (reset_lift bench, extracted analog, `signoff sim signoff/peakhold.toml reset_lift` at the
@@ -262,6 +262,16 @@ analog, and from runs of model/fit.py on the same folders.
   all read 2.5 us after each peak. The one shape it still misses is the 500 mV pulse at 0.5 us
   peaking: -1.04 mV against 1 us on transistors, +0.38 mV on the model, a difference that stays
   inside the agreement row.
+- **Steering fit at slow, 85 C.** The first clean-clone run stopped the model bench at slow and
+  85 C: the transistors' hold moved -0.078 mV at 50 mV and -1.567 mV at 1 V between 0.1 and 0.5 us
+  after the peak, a smaller ratio than any steering width up to 0.3 V gives, so no width matched
+  both. Widths up to 1.5 V matched them, but such a wide step acts as a plain 12 fF from IN to hold
+  over all of IN's return, which the transistors do not show: agreement at slow and 85 C was
+  2.83 mV. The fit now keeps widths up to 0.3 V and takes the closest one when it leaves the small
+  pulse's move at most 50 uV off (about 30 uV at slow, 85 C); agreement there is then 1.33 mV
+  (`signoff sim signoff/peakhold.toml model --corner slow,fast,typical --at temp=85`; the row
+  judges typical alone). The capacitance deck of the same bench gives no value at slow and
+  -40 C, where hold never reaches 1.5 V; no row runs the model bench there.
 - **A clipped exponent limited the charge current.** The soft rectifier was first written as
   ln(1 + exp(min(v / vs, 80))), which caps the current at 80 gm vs (0.5 uA) and held a 1 V pulse
   640 mV low. It is now max(v, 0) + vs ln(1 + exp(-|v| / vs)), which has no growing exponent.
