@@ -17,7 +17,7 @@ SHOWN = 20
 SUMMARY = re.compile(r"summary: (\d+) checks, (\d+) (failures|unknowns)")
 LINES = {
     "failures": re.compile(r"case \S+: .+|(mismatch) at \d+ ns, case \S+, state \w+: expected .+, got .+"),
-    "unknowns": re.compile(r"(unknown) at \d+ ns, step [^:]+: ready \S sleep \S rst \S"),
+    "unknowns": re.compile(r"(unknown) at \d+ ns, step [^:]+: ready \S peak \S sleep \S rst \S"),
 }
 
 
@@ -47,9 +47,10 @@ def read_summary(text, kind):
     return count
 
 
-def figures(bench_text, rtl_reset_text, gate_reset_text):
+def figures(rtl_bench_text, gate_bench_text, rtl_reset_text, gate_reset_text):
     return [
-        f"failures = {read_summary(bench_text, 'failures')}",
+        f"failures = {read_summary(rtl_bench_text, 'failures')}",
+        f"failures = {read_summary(gate_bench_text, 'failures')}",
         f"reset_unknowns = {read_summary(rtl_reset_text, 'unknowns')}",
         f"reset_unknowns = {read_summary(gate_reset_text, 'unknowns')}",
     ]
@@ -96,15 +97,19 @@ def main():
             if not model.is_file():
                 raise LogicError(f"{model} is missing")
         netlist = synthesise(work)
-        bench = simulate(work, BENCHES / "sequencer_tb.sv", [RTL], "sequencer_rtl")
+        gates = [netlist] + CELL_MODELS
+        rtl_bench = simulate(work, BENCHES / "sequencer_tb.sv", [RTL], "sequencer_rtl")
+        gate_bench = simulate(work, BENCHES / "sequencer_tb.sv", gates, "sequencer_gates")
         rtl_reset = simulate(work, BENCHES / "reset_tb.sv", [RTL], "reset_rtl")
-        gate_reset = simulate(work, BENCHES / "reset_tb.sv", [netlist] + CELL_MODELS, "reset_gates")
-        lines = figures(bench, rtl_reset, gate_reset)
+        gate_reset = simulate(work, BENCHES / "reset_tb.sv", gates, "reset_gates")
+        lines = figures(rtl_bench, gate_bench, rtl_reset, gate_reset)
     except LogicError as exc:
         print(f"logic: {exc}", file=sys.stderr)
         return 1
 
-    for title, text in [("RTL bench", bench), ("RTL reset test", rtl_reset), ("gate reset test", gate_reset)]:
+    runs = [("RTL bench", rtl_bench), ("gate bench", gate_bench),
+            ("RTL reset test", rtl_reset), ("gate reset test", gate_reset)]
+    for title, text in runs:
         misses = [line for line in text.splitlines() if line.startswith(("mismatch", "unknown"))]
         print(f"{title}: {text.splitlines()[-1]}")
         for line in misses[:SHOWN]:

@@ -6,9 +6,11 @@ set port_delay [expr {0.2 * $clk_period}]
 # CLOCK
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# SYNCHRONOUS PORTS
-set_input_delay -max $port_delay -clock clk [get_ports {wake clear}]
-set_input_delay -min 0.0 -clock clk [get_ports {wake clear}]
+# SYNCHRONISED INPUTS AND REGISTERED OUTPUTS
+# wake, clear and pf are asynchronous, each into its own two-flop synchroniser. They are given
+# the same port delay as a synchronous input so that the first stage is still timed.
+set_input_delay -max $port_delay -clock clk [get_ports {wake clear pf}]
+set_input_delay -min 0.0 -clock clk [get_ports {wake clear pf}]
 set_output_delay -max $port_delay -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 

@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 STDCELL_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER_LIBERTY := $(STDCELL_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQUENCER_CELLS := $(STDCELL_DIR)/spice/sg13g2_stdcell.spice
-SEQUENCER_PORTS := clk rst_n wake clear ready sleep rst
+SEQUENCER_PORTS := clk rst_n wake clear pf ready peak sleep rst
 
 .PHONY: sequencer
 sequencer: build/rtl/sequencer.spice

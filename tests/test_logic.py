@@ -32,11 +32,14 @@ def test_misses_are_counted():
 
 
 def test_figures_keep_rtl_and_gates_apart():
-    bench = case("sequencer_misses.log")
+    missed = case("sequencer_misses.log")
+    passed = case("sequencer_pass.log")
     clean = case("reset_pass.log")
     unknown = case("reset_unknowns.log")
-    assert logic.figures(bench, clean, unknown) == ["failures = 3", "reset_unknowns = 0", "reset_unknowns = 17"]
-    assert logic.figures(bench, unknown, clean) == ["failures = 3", "reset_unknowns = 17", "reset_unknowns = 0"]
+    assert logic.figures(missed, passed, clean, unknown) == [
+        "failures = 3", "failures = 0", "reset_unknowns = 0", "reset_unknowns = 17"]
+    assert logic.figures(passed, missed, unknown, clean) == [
+        "failures = 0", "failures = 3", "reset_unknowns = 17", "reset_unknowns = 0"]
 
 
 def test_counts_are_not_crossed():
@@ -45,7 +48,11 @@ def test_counts_are_not_crossed():
     with pytest.raises(logic.LogicError):
         logic.read_summary(case("sequencer_misses.log"), "unknowns")
     with pytest.raises(logic.LogicError):
-        logic.figures(case("reset_pass.log"), case("reset_pass.log"), case("reset_pass.log"))
+        logic.figures(case("reset_pass.log"), case("reset_pass.log"), case("reset_pass.log"),
+                      case("reset_pass.log"))
+    with pytest.raises(logic.LogicError):
+        logic.figures(case("sequencer_pass.log"), case("sequencer_pass.log"), case("reset_pass.log"),
+                      case("sequencer_pass.log"))
 
 
 # BAD OUTPUT
@@ -61,10 +68,10 @@ def without_summary(text):
         without_summary(case("sequencer_pass.log")),
         case("sequencer_cycle_limit.log"),
         case("sequencer_pass.log").replace("0 failures\n", "0 fail\n"),
-        case("sequencer_pass.log").replace("summary: 25823 checks", "summary: 0 checks"),
+        case("sequencer_pass.log").replace("summary: 32689 checks", "summary: 0 checks"),
         case("sequencer_misses.log").replace("3 failures", "2 failures"),
         case("sequencer_pass.log").replace("0 failures", "1 failures"),
-        case("sequencer_pass.log") + "summary: 25823 checks, 0 failures\n",
+        case("sequencer_pass.log") + "summary: 32689 checks, 0 failures\n",
         case("sequencer_pass.log") + "vvp: warning\n",
         "Segmentation fault\n" + case("sequencer_pass.log"),
     ],
@@ -79,6 +86,11 @@ def test_unknowns_must_match_their_lines():
         logic.read_summary(without_summary(case("reset_unknowns.log")), "unknowns")
     with pytest.raises(logic.LogicError):
         logic.read_summary(case("reset_unknowns.log").replace("17 unknowns", "16 unknowns"), "unknowns")
+
+
+def test_unknown_line_must_give_peak():
+    with pytest.raises(logic.LogicError):
+        logic.read_summary(case("reset_unknowns.log").replace(" peak 0", ""), "unknowns")
 
 
 # TOOL RUNS

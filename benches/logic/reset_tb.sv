@@ -7,15 +7,17 @@ module reset_tb;
     localparam int BUSY_CYCLES  = 400;
 
     // Every input starts unknown, as it would before the rails settle.
-    logic clk, rst_n, wake, clear;
-    wire  ready, sleep, rst;
+    logic clk, rst_n, wake, clear, pf;
+    wire  ready, peak, sleep, rst;
 
     sequencer dut (
         .clk   (clk),
         .rst_n (rst_n),
         .wake  (wake),
         .clear (clear),
+        .pf    (pf),
         .ready (ready),
+        .peak  (peak),
         .sleep (sleep),
         .rst   (rst)
     );
@@ -26,9 +28,10 @@ module reset_tb;
 
     task automatic check_known;
         checks++;
-        if ((^{ready, sleep, rst}) === 1'bx) begin
+        if ((^{ready, peak, sleep, rst}) === 1'bx) begin
             unknowns++;
-            $display("unknown at %0d ns, step %s: ready %b sleep %b rst %b", $time, step, ready, sleep, rst);
+            $display("unknown at %0d ns, step %s: ready %b peak %b sleep %b rst %b",
+                     $time, step, ready, peak, sleep, rst);
         end
     endtask
 
@@ -52,13 +55,14 @@ module reset_tb;
             @(negedge clk);
             if (wake ? roll(200) == 0 : roll(6) == 0) wake = ~wake;
             if (roll(5) == 0) clear = ~clear;
+            if (roll(4) == 0) pf = ~pf;
         end
     endtask
 
     // STEPS
     initial begin
         #19;
-        if ((^{ready, sleep, rst}) !== 1'bx)
+        if ((^{ready, peak, sleep, rst}) !== 1'bx)
             $fatal(1, "outputs are known before reset, so the test would prove nothing");
 
         #1;
@@ -77,6 +81,7 @@ module reset_tb;
 
         wake  = 1'b0;
         clear = 1'b0;
+        pf    = 1'b0;
         repeat (3) @(negedge clk);
 
         step = "released, inputs low";

@@ -7,7 +7,12 @@ module sequencer_tb;
     localparam int  BIAS_CYCLES   = 30;
     localparam int  SETTLE_CYCLES = 10;
     localparam int  CLEAR_CYCLES  = 10;
-    localparam int  WAKE_CYCLES   = 2 + 1 + BIAS_CYCLES + SETTLE_CYCLES;
+    localparam int  BLANK_CYCLES  = 8;
+    localparam int  ARM_CYCLES    = 3;
+    localparam int  LOW_CYCLES    = 2;
+    localparam int  REARM_CYCLES  = 44;
+    localparam int  SYNC_CYCLES   = 2;
+    localparam int  WAKE_CYCLES   = SYNC_CYCLES + 1 + BIAS_CYCLES + SETTLE_CYCLES;
     localparam int  RANDOM_CYCLES = 4000;
     parameter  int  CYCLE_LIMIT   = 60000;
 
@@ -15,14 +20,17 @@ module sequencer_tb;
     logic rst_n = 1'b0;
     logic wake  = 1'b0;
     logic clear = 1'b0;
-    wire  ready, sleep, rst;
+    logic pf    = 1'b0;
+    wire  ready, peak, sleep, rst;
 
     sequencer dut (
         .clk   (clk),
         .rst_n (rst_n),
         .wake  (wake),
         .clear (clear),
+        .pf    (pf),
         .ready (ready),
+        .peak  (peak),
         .sleep (sleep),
         .rst   (rst)
     );
@@ -31,13 +39,20 @@ module sequencer_tb;
 
     // REFERENCE MODEL
     // The counted phases load their length on entry and count down, unlike the RTL's up-counter.
+    // The wait for REARM_CYCLES after PEAK is taken at the end of SETTLE here, where the RTL
+    // waits in a state of its own before CLEAR. The outputs are the same in both.
     typedef enum int {SLEEP, BIAS, SETTLE, READY, CLEAR} phase_t;
 
     phase_t phase;
     int     left;                      // cycles still to run in a counted phase
+    int     blank_left;                // READY cycles still blanked
+    int     high_run, low_run;         // synchronised pf cycles in a row at each level
+    int     rearm_left;                // cycles before reset may open again after PEAK
+    logic   armed;
     logic   wake_first, wake_seen;
     logic   clear_first, clear_seen, clear_before;
-    logic   want_ready, want_sleep, want_rst;
+    logic   pf_first, pf_seen;
+    logic   want_ready, want_peak, want_sleep, want_rst;
 
     function automatic int length(phase_t next);
         case (next)
@@ -51,9 +66,29 @@ module sequencer_tb;
     task automatic enter(phase_t next);
         phase      <= next;
         left       <= length(next);
+        blank_left <= BLANK_CYCLES;
+        high_run   <= 0;
+        armed      <= 1'b0;
         want_sleep <= (next == SLEEP);
         want_ready <= (next == READY);
         want_rst   <= (next != READY);
+        want_peak  <= 1'b0;
+        if (next == SLEEP) rearm_left <= 0;
+    endtask
+
+    // PEAK rule in READY, on this cycle's synchronised pf
+    task automatic watch;
+        if (blank_left > 0) begin
+            blank_left <= blank_left - 1;
+        end else if (!armed) begin
+            high_run <= pf_seen ? high_run + 1 : 0;
+            if (pf_seen && high_run + 1 >= ARM_CYCLES) armed <= 1'b1;
+        end else if (want_peak) begin
+            if (pf_seen) want_peak <= 1'b0;
+        end else if (!pf_seen && low_run + 1 >= LOW_CYCLES) begin
+            want_peak  <= 1'b1;
+            rearm_left <= REARM_CYCLES;
+        end
     endtask
 
     always @(posedge clk or negedge rst_n) begin
@@ -63,6 +98,9 @@ module sequencer_tb;
             clear_first  <= 1'b0;
             clear_seen   <= 1'b0;
             clear_before <= 1'b0;
+            pf_first     <= 1'b0;
+            pf_seen      <= 1'b0;
+            low_run      <= 0;
             enter(SLEEP);
         end else begin
             wake_first   <= wake;
@@ -70,6 +108,10 @@ module sequencer_tb;
             clear_first  <= clear;
             clear_seen   <= clear_first;
             clear_before <= clear_seen;
+            pf_first     <= pf;
+            pf_seen      <= pf_first;
+            low_run      <= pf_seen ? 0 : low_run + 1;
+            if (rearm_left > 0) rearm_left <= rearm_left - 1;
 
             if (!wake_seen) begin
                 enter(SLEEP);
@@ -77,8 +119,8 @@ module sequencer_tb;
                 case (phase)
                     SLEEP:  enter(BIAS);
                     BIAS:   if (left == 1) enter(SETTLE); else left <= left - 1;
-                    SETTLE: if (left == 1) enter(READY);  else left <= left - 1;
-                    READY:  if (clear_seen && !clear_before) enter(CLEAR);
+                    SETTLE: if (left > 1) left <= left - 1; else if (rearm_left <= 1) enter(READY);
+                    READY:  if (clear_seen && !clear_before) enter(CLEAR); else watch();
                     CLEAR:  if (left == 1) enter(SETTLE); else left <= left - 1;
                 endcase
             end
@@ -101,9 +143,9 @@ module sequencer_tb;
     task automatic compare;
         checks++;
         case_checks++;
-        if ({ready, sleep, rst} !== {want_ready, want_sleep, want_rst})
-            miss($sformatf("ready %b sleep %b rst %b", want_ready, want_sleep, want_rst),
-                 $sformatf("ready %b sleep %b rst %b", ready, sleep, rst));
+        if ({ready, peak, sleep, rst} !== {want_ready, want_peak, want_sleep, want_rst})
+            miss($sformatf("ready %b peak %b sleep %b rst %b", want_ready, want_peak, want_sleep, want_rst),
+                 $sformatf("ready %b peak %b sleep %b rst %b", ready, peak, sleep, rst));
     endtask
 
     task automatic expect_count(string what, int expected, int got);
@@ -158,20 +200,60 @@ module sequencer_tb;
     task automatic restart;
         wake  = 1'b0;
         clear = 1'b0;
+        pf    = 1'b0;
         assert_reset(10);
         release_reset(30);
         @(negedge clk);
     endtask
 
-    // Count rising edges until ready reaches the level, looking 1 ns after each edge.
-    task automatic edges_until_ready(logic level, int limit, output int edges);
+    // Count rising edges until ready or peak reaches the level, looking 1 ns after each edge.
+    typedef enum int {READY_PIN, PEAK_PIN} pin_t;
+
+    task automatic edges_until(pin_t pin, logic level, int limit, output int edges);
         edges = 0;
         while (edges < limit) begin
             @(posedge clk);
             #1;
             edges++;
-            if (ready === level) return;
+            if (((pin == PEAK_PIN) ? peak : ready) === level) return;
         end
+    endtask
+
+    task automatic edges_until_ready(logic level, int limit, output int edges);
+        edges_until(READY_PIN, level, limit, edges);
+    endtask
+
+    // pf high for the given number of rising edges, from a falling edge
+    task automatic pulse(int cycles);
+        pf = 1'b1;
+        idle(cycles);
+        pf = 1'b0;
+    endtask
+
+    // Output edges are timed against a falling edge, where the stimulus changes.
+    time peak_rose, peak_fell, ready_rose;
+    int  peak_rises;
+
+    always @(posedge peak) begin
+        peak_rises++;
+        peak_rose = $time;
+    end
+
+    always @(negedge peak) peak_fell = $time;
+    always @(posedge ready) ready_rose = $time;
+
+    function automatic int edges_from(time start, time at);
+        return int'((at - start + PERIOD / 2) / PERIOD);
+    endfunction
+
+    // A pulse long enough to be flagged, and the wait until PEAK is up
+    task automatic pulse_to_peak;
+        int edges;
+        idle(BLANK_CYCLES + 4);
+        pulse(ARM_CYCLES + 7);
+        edges_until(PEAK_PIN, 1'b1, 2 * (SYNC_CYCLES + LOW_CYCLES), edges);
+        expect_count("cycles from pf low to PEAK", SYNC_CYCLES + LOW_CYCLES, edges);
+        @(negedge clk);
     endtask
 
     task automatic wake_to_ready;
@@ -199,6 +281,10 @@ module sequencer_tb;
 
     always @(negedge ready) ready_falls++;
 
+    function automatic int larger(int first, int second);
+        return (first > second) ? first : second;
+    endfunction
+
     function automatic int hits(phase_t which);
         return phase_hits[which];
     endfunction
@@ -208,7 +294,9 @@ module sequencer_tb;
     endtask
 
     initial begin
-        int edges, falls;
+        int   edges, falls, rises;
+        time  start, ended;
+        logic flagged;
 
         #(PERIOD / 2 + 5);
         rst_n = 1'b1;
@@ -366,10 +454,147 @@ module sequencer_tb;
         expect_count("resets in CLEAR", 3 * CLEAR_CYCLES, hits(CLEAR));
         end_case();
 
+        // PEAK AFTER A PULSE
+        begin_case("pulse");
+        restart();
+        wake_to_ready();
+        rises = peak_rises;
+        pulse_to_peak();
+        idle(REARM_CYCLES);
+        expect_count("PEAK rises", 1, peak_rises - rises);
+        expect_count("PEAK held", 1, peak);
+        expect_count("READY with PEAK", 1, ready);
+        end_case();
+
+        // NO PULSE, SHORT PULSES
+        // A pf high for fewer than ARM_CYCLES synchronised cycles is no pulse.
+        begin_case("no_pulse");
+        restart();
+        wake_to_ready();
+        rises = peak_rises;
+        idle(10 * REARM_CYCLES);
+        expect_count("PEAK rises without pf", 0, peak_rises - rises);
+        for (int high = 1; high <= ARM_CYCLES; high++) begin
+            restart();
+            wake_to_ready();
+            rises = peak_rises;
+            idle(BLANK_CYCLES + 4);
+            pulse(high);
+            idle(REARM_CYCLES);
+            expect_count($sformatf("PEAK rises after %0d cycles of pf", high), high >= ARM_CYCLES,
+                         peak_rises - rises);
+        end
+        end_case();
+
+        // PULSE AT THE END OF THE BLANKING
+        // pf rises just after READY and only its cycles past the blanking count, so it is
+        // flagged from a length of BLANK_CYCLES + ARM_CYCLES - SYNC_CYCLES on.
+        begin_case("blanking_end");
+        for (int high = 1; high <= BLANK_CYCLES + ARM_CYCLES + 4; high++) begin
+            restart();
+            wake_to_ready();
+            rises = peak_rises;
+            pulse(high);
+            start = $time;
+            idle(REARM_CYCLES);
+            flagged = (high >= BLANK_CYCLES + ARM_CYCLES - SYNC_CYCLES);
+            expect_count($sformatf("PEAK rises after %0d cycles of pf", high), flagged, peak_rises - rises);
+            if (flagged)
+                expect_count("cycles from pf low to PEAK", SYNC_CYCLES + LOW_CYCLES, edges_from(start, peak_rose));
+        end
+        end_case();
+
+        // PILE-UP
+        // A second pf high while PEAK is up drops PEAK however short it is, and PEAK rises
+        // again on the usual low run.
+        begin_case("pile_up");
+        for (int high = 1; high <= ARM_CYCLES + 2; high++) begin
+            restart();
+            wake_to_ready();
+            pulse_to_peak();
+            idle(3);
+            rises = peak_rises;
+            start = $time;
+            pulse(high);
+            ended = $time;
+            idle(REARM_CYCLES);
+            expect_count("cycles from pf high to PEAK low", SYNC_CYCLES + 1, edges_from(start, peak_fell));
+            expect_count("cycles from pf low to PEAK high", SYNC_CYCLES + LOW_CYCLES, edges_from(ended, peak_rose));
+            expect_count("PEAK rises after the second pulse", 1, peak_rises - rises);
+        end
+        end_case();
+
+        // CLEAR SOON AFTER PEAK
+        // CLEAR raised n cycles after PEAK: READY rises again on the later of the plain
+        // handshake and REARM_CYCLES after PEAK.
+        begin_case("clear_after_peak");
+        for (int gap = 0; gap <= REARM_CYCLES - CLEAR_CYCLES - SETTLE_CYCLES + 2; gap++) begin
+            restart();
+            wake_to_ready();
+            pulse_to_peak();
+            falls = ready_falls;
+            idle(gap);
+            clear = 1'b1;
+            edges_until_ready(1'b0, 10, edges);
+            @(negedge clk);
+            clear = 1'b0;
+            edges_until_ready(1'b1, 2 * REARM_CYCLES, edges);
+            expect_count("READY falls", 1, ready_falls - falls);
+            expect_count("cycles from PEAK to READY",
+                         larger(REARM_CYCLES, gap + SYNC_CYCLES + 1 + CLEAR_CYCLES + SETTLE_CYCLES),
+                         (ready_rose - peak_rose) / PERIOD);
+            @(negedge clk);
+        end
+
+        // CLEAR during a pile-up counts from the last rise of PEAK.
+        restart();
+        wake_to_ready();
+        pulse_to_peak();
+        idle(2);
+        pf = 1'b1;
+        idle(4);
+        clear = 1'b1;
+        edges_until_ready(1'b0, 10, edges);
+        @(negedge clk);
+        clear = 1'b0;
+        pf    = 1'b0;
+        edges_until_ready(1'b1, 2 * REARM_CYCLES, edges);
+        expect_count("cycles from PEAK to READY in a pile-up", REARM_CYCLES, (ready_rose - peak_rose) / PERIOD);
+        end_case();
+
+        // WAKE LOW AND RESET WITH PEAK UP
+        // WAKE low drops PEAK with SLEEP. The wake-up count that follows is not stretched.
+        begin_case("wake_low_in_peak");
+        restart();
+        wake_to_ready();
+        pulse_to_peak();
+        start = $time;
+        wake = 1'b0;
+        idle(SYNC_CYCLES + 2);
+        expect_count("cycles from WAKE low to PEAK low", SYNC_CYCLES + 1, edges_from(start, peak_fell));
+        expect_count("sleep after WAKE low", 1, sleep);
+        wake_to_ready();
+        end_case();
+
+        begin_case("reset_in_peak");
+        foreach (offsets[index]) begin
+            restart();
+            wake_to_ready();
+            pulse_to_peak();
+            idle(index);
+            assert_reset(offsets[index]);
+            expect_count("PEAK in reset", 0, peak);
+            release_reset(20);
+            idle(2);
+            expect_count("PEAK after reset", 0, peak);
+        end
+        end_case();
+
         // RANDOM SEQUENCES
         begin_case("random");
         clear_hits();
         restart();
+        rises = peak_rises;
         repeat (RANDOM_CYCLES) begin
             @(posedge clk);
             #(3 + roll(PERIOD - 6));
@@ -380,6 +605,7 @@ module sequencer_tb;
                 wake = 1'b1;
             end
             if (roll(8) == 0) clear = ~clear;
+            if (roll(5) == 0) pf = ~pf;
             if (rst_n) begin
                 if (roll(1000) == 0) begin
                     rst_n = 1'b0;
@@ -394,6 +620,8 @@ module sequencer_tb;
             $display("case random: %0d cycles in %s", hits(which), which.name());
             expect_count($sformatf("visits to %s", which.name()), 1, hits(which) > 0);
         end
+        $display("case random: %0d PEAK rises", peak_rises - rises);
+        expect_count("PEAK rises", 1, peak_rises - rises > 0);
         end_case();
 
         $display("summary: %0d checks, %0d failures", checks, failures);
