@@ -38,7 +38,7 @@ module sequencer #(
         SLEEP  = 3'd0,
         ARMED  = 3'd1,   // pf was high long enough, waiting for it to fall
         FLAG   = 3'd2,   // PEAK up
-        READY  = 3'd3,   // blanking, then counting pf high
+        READY  = 3'd3,   // blanking, then waiting for pf high
         BIAS   = 3'd4,
         REARM  = 3'd5,   // CLEAR taken too soon after PEAK
         SETTLE = 3'd6,
@@ -73,8 +73,8 @@ module sequencer #(
     assign pf_fallen  = ~|pf_sync[LOW_CYCLES:1];
 
     // NEXT STATE
-    // A CLEAR edge is acted on while READY is high only. An edge seen in any other state is
-    // dropped, so CLEAR must rise while READY is high.
+    // A CLEAR edge is acted on in READY, ARMED and FLAG only. An edge seen in any other state
+    // is dropped, so CLEAR must rise while READY is high.
     always_comb begin
         next_state = state;
         if (!awake) begin
@@ -103,6 +103,8 @@ module sequencer #(
     // Each state loads its length on entry and counts down to zero, where it stays. FLAG loads
     // REARM_WAIT, and ARMED and REARM go on counting it down, so a CLEAR can tell how long ago
     // PEAK rose. ARMED entered from READY loads zero, because no PEAK is then pending.
+    // READY expires when the last ARM_CYCLES samples of pf all lie past the blanking, so a
+    // pulse that rose inside the blanking is counted from its end.
     always_comb begin
         case (next_state)
             BIAS:    length = COUNT_BITS'(BIAS_CYCLES - 1);
