@@ -44,13 +44,14 @@ vmark mark 0 pwl(0 0 {tp1 + tpk} 0 {tp1 + tpk + 1n} 1 {tp2 + tpk} 1 {tp2 + tpk +
 rmark mark 0 1meg
 
 * MACRO AND LOADS
-xdut vdda vddl 0 ibias vbase in out clk rst_n wake clear ready peakhold
+xdut vdda vddl 0 ibias vbase in out clk rst_n wake clear ready peak peakhold
 xadc out 0 adc_load
 cready ready 0 5f
+cpeak peak 0 5f
 
 .control
 set num_threads=1
-save v(vdda) v(in) v(out) v(ready) v(xdut.xanalog.hold) v(xdut.xanalog.xcore_x) v(xdut.xanalog.xcore_xota_nl) i(vdda) i(vibias)
+save v(vdda) v(in) v(out) v(ready) v(peak) v(xdut.pf) v(xdut.xanalog.hold) v(xdut.xanalog.xcore_x) v(xdut.xanalog.xcore_xota_nl) i(vdda) i(vibias)
 tran 2n $&tstop 0 10n
 
 meas tran t_ready when v(ready) = 0.6 rise=1
@@ -93,6 +94,22 @@ meas tran inread1 find v(in) at=$&tr1
 meas tran inread2 find v(in) at=$&tr2
 meas tran inread3 find v(in) at=$&tr3
 
+* PEAK after each input peak, and OUT there against OUT at the read
+* The 500 mV pulse starts while PEAK of the 50 mV one is up, so PEAK drops and rises again.
+let tpk1 = tp1 + tpk
+let tpk2 = tp2 + tpk
+let tpk3 = tp3 + tpk
+meas tran t_peak1 when v(peak) = 0.6 rise=1 from=$&tp1
+meas tran t_peak2 when v(peak) = 0.6 rise=1 from=$&tpk2
+meas tran t_peak3 when v(peak) = 0.6 rise=1 from=$&tp3
+meas tran t_drop2 when v(peak) = 0.6 fall=1 from=$&tp2
+meas tran out_peak1 find v(out) at=t_peak1
+meas tran out_peak2 find v(out) at=t_peak2
+meas tran out_peak3 find v(out) at=t_peak3
+meas tran pf_fall1 when v(xdut.pf) = 0.6 fall=1 from=$&tpk1
+meas tran pf_fall2 when v(xdut.pf) = 0.6 fall=1 from=$&tpk2
+meas tran pf_fall3 when v(xdut.pf) = 0.6 fall=1 from=$&tpk3
+
 * supply and bias input, from the first READY to the end
 meas tran idda avg i(vdda) from=t_ready to=$&tstop
 meas tran vsupply avg v(vdda) from=t_ready to=$&tstop
@@ -113,6 +130,15 @@ let power = (-idda * vsupply + ibias_avg * 3.3) * 1e6
 let left1 = (inread1 - 1.3) / amp1 * 100
 let left2 = (inread2 - 1.3) / amp2 * 100
 let left3 = (inread3 - 1.3) / amp3 * 100
+let latency1 = (t_peak1 - tpk1) * 1e6
+let latency2 = (t_peak2 - tpk2) * 1e6
+let latency3 = (t_peak3 - tpk3) * 1e6
+let peak_hold1 = abs(out_peak1 - out1) * 1000
+let peak_hold2 = abs(out_peak2 - out2) * 1000
+let peak_hold3 = abs(out_peak3 - out3) * 1000
+let pf_after1 = (pf_fall1 - tpk1) * 1e9
+let pf_after2 = (pf_fall2 - tpk2) * 1e9
+let pf_after3 = (pf_fall3 - tpk3) * 1e9
 echo "capture_error_mv = $&error1"
 echo "capture_error_mv = $&error2"
 echo "capture_error_mv = $&error3"
@@ -120,13 +146,23 @@ echo "out_error_mv = $&out_error1"
 echo "out_error_mv = $&out_error2"
 echo "out_error_mv = $&out_error3"
 echo "active_power_uw = $&power"
+echo "peak_latency_us = $&latency1"
+echo "peak_latency_us = $&latency2"
+echo "peak_latency_us = $&latency3"
+echo "peak_hold_error_mv = $&peak_hold1"
+echo "peak_hold_error_mv = $&peak_hold2"
+echo "peak_hold_error_mv = $&peak_hold3"
+echo "PEAK rises (s): $&t_peak1 $&t_peak2 $&t_peak3, drops as the 500 mV pulse starts (s): $&t_drop2"
+echo "pf falls after each input peak (ns): $&pf_after1 $&pf_after2 $&pf_after3"
 echo "READY edges (s): $&t_ready $&t_ready2"
 echo "follower reference, OUT and hold before each READY (V): $&outref1 $&holdref1 $&outref2 $&holdref2"
 echo "follower gain, OUT over hold from the reference to each capture: $&fgain1 $&fgain2 $&fgain3"
 echo "IN above baseline at each read (% of the pulse): $&left1 $&left2 $&left3"
 echo "x node at the end of charging (V): $&xend1 $&xend2 $&xend3"
 echo "load diode node at the end of charging (V): $&loadend1 $&loadend2 $&loadend3"
-wrdata function_waves.txt v(in) v(xdut.xanalog.hold) v(out) v(ready)
+set wr_singlescale
+set wr_vecnames
+wrdata function_waves.txt v(in) v(xdut.xanalog.hold) v(out) v(ready) v(xdut.pf) v(peak)
 .endc
 
 .end

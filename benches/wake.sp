@@ -43,13 +43,14 @@ vmark mark 0 pwl(0 0 {tready1 + tpk} 0 {tready1 + tpk + 1n} 1 {tready2 + tpk} 1 
 rmark mark 0 1meg
 
 * MACRO AND LOADS
-xdut vdda vddl 0 ibias vbase in out clk rst_n wake clear ready peakhold
+xdut vdda vddl 0 ibias vbase in out clk rst_n wake clear ready peak peakhold
 xadc out 0 adc_load
 cready ready 0 5f
+cpeak peak 0 5f
 
 .control
 set num_threads=1
-save v(wake) v(ready) v(in) v(xdut.xanalog.hold) v(xdut.xanalog.xcore_vbn) v(out)
+save v(wake) v(ready) v(peak) v(xdut.pf) v(in) v(xdut.xanalog.hold) v(xdut.xanalog.xcore_vbn) v(out)
 tran 2n $&tstop 0 10n
 
 * wake-up
@@ -84,7 +85,14 @@ meas tran held2 find v(xdut.xanalog.hold) at=$&tread2
 let against_reference = abs(held1 - held2) * 1000
 let against_peak = abs(held1 - peak1) * 1000
 
+* no PEAK from WAKE to the first pulse's peak, through the early pulse's tail at READY
+let first_peak = tready1 + tpk
+meas tran early_peak_v max v(peak) from=t_wake to=$&first_peak
+meas tran early_pf_v max v(xdut.pf) from=t_ready to=$&first_peak
+let early_peak = early_peak_v gt 0.6
 echo "ready_us = $&ready_us"
+echo "peak_before_pulse = $&early_peak"
+echo "highest PEAK and pf from WAKE to the first pulse's peak (V): $&early_peak_v $&early_pf_v"
 echo "bias_margin_us = $&bias_margin_us"
 echo "first_pulse_error_mv = $&against_reference"
 echo "first_pulse_error_mv = $&against_peak"
@@ -92,7 +100,7 @@ echo "READY edges (s): $&t_ready $&t_ready2"
 echo "input peaks of the first and the reference pulse (V): $&peak1 $&peak2"
 set wr_singlescale
 set wr_vecnames
-wrdata wake_waves.txt v(in) v(xdut.xanalog.hold) v(out) v(ready) v(wake) v(xdut.xanalog.xcore_vbn)
+wrdata wake_waves.txt v(in) v(xdut.xanalog.hold) v(out) v(ready) v(wake) v(xdut.xanalog.xcore_vbn) v(peak)
 .endc
 
 .end

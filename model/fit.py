@@ -55,6 +55,7 @@ HELD = re.compile(rf"^held {NUMBER} {NUMBER} {NUMBER}\s*$")
 LIMIT = re.compile(rf"^limit {NUMBER}\s*$")
 CAPACITANCE = re.compile(rf"^capacitance {NUMBER} {NUMBER}\s*$")
 DROOP = re.compile(rf"^droop {NUMBER} {NUMBER}\s*$")
+FLAG = re.compile(rf"^flag threshold {NUMBER}\s*$")
 
 
 class FitError(RuntimeError):
@@ -98,6 +99,14 @@ def read_capacitance(log):
     if hold <= 0 or unit <= 0:
         raise FitError(f"capacitance: {hold:g} F at hold, {unit:g} F a unit, expected both positive")
     return hold, unit
+
+
+def read_flag(log):
+    """Charging current in A at which the flag's restoring stage falls."""
+    (threshold,), = lines_of(log, FLAG, 1, "flag threshold")
+    if not 1e-9 <= threshold <= 1e-6:
+        raise FitError(f"flag threshold: {threshold:g} A, expected between 1 nA and 1 uA")
+    return threshold
 
 
 def read_droop(log):
@@ -437,7 +446,7 @@ def transistor_dut():
 
 
 def model_dut(params_file):
-    return ["ndut in hold out vbase rst_in 0 peakhold_fit", f".include {params_file}"]
+    return ["ndut in hold out vbase rst_in 0 chg peakhold_fit", f".include {params_file}"]
 
 
 def run_captures(folder, name, includes, train, dut, inputs, holds, outs):
@@ -482,6 +491,31 @@ def hold_moves(waves, train, input_name, hold_name, amplitudes):
             raise FitError(f"steering: {exc}") from exc
         moves.append(late - early)
     return tuple(moves)
+
+
+def flag_falls(waves, train, input_name, flag_name, level, amplitudes):
+    """Time in s from each named pulse's input peak to the flag's first fall through level."""
+    falls = []
+    times = waves["time"]
+    for amplitude in amplitudes:
+        matches = [(start, read) for (a, start, read) in schedule(train) if a == amplitude]
+        if len(matches) != 1:
+            raise FitError(f"flag: {len(matches)} pulses of {amplitude:g} mV in the train, expected 1")
+        start, read = matches[0]
+        window = [(t, v) for t, v in zip(times, waves[input_name]) if start <= t <= read]
+        if not window:
+            raise FitError(f"flag: no points in the {amplitude:g} mV window")
+        peak_time = max(window, key=lambda point: point[1])[0]
+        flag = [(t, v) for t, v in zip(times, waves[flag_name]) if start <= t <= read]
+        high = [k for k, (_, v) in enumerate(flag) if v > level]
+        if not high:
+            raise FitError(f"flag: {flag_name} never rises through {level:g} V on the {amplitude:g} mV pulse")
+        fall = next((k for k in range(high[0] + 1, len(flag)) if flag[k][1] <= level), None)
+        if fall is None:
+            raise FitError(f"flag: {flag_name} does not fall after the {amplitude:g} mV pulse")
+        (t0, v0), (t1, v1) = flag[fall - 1], flag[fall]
+        falls.append(t0 + (v0 - level) / (v0 - v1) * (t1 - t0) - peak_time)
+    return falls
 
 
 def agreement_mv(transistors, model):
@@ -566,8 +600,10 @@ def fit_blocks(folder, header, netlist, vddl):
     drawn = len(units) * unit + hold_wiring
     check_chold(chold, drawn)
     leak, gleak, fgain, foffset = fit_held(held)
+    ithr = read_flag(run("flag", "flag.sp"))
     params = {"gain": gain, "offset": offset, "gm": gm, "imax": limit, "fbw": fbw, "chold": chold, "cin": cin,
-              "leak": leak, "gleak": gleak, "fgain": fgain, "foffset": foffset, "vrst": vddl / 2}
+              "leak": leak, "gleak": gleak, "fgain": fgain, "foffset": foffset, "ithr": ithr,
+              "vrst": vddl / 2}
     notes = {"units": len(units), "unit": unit, "hold_wiring": hold_wiring, "drawn": drawn,
              "core_cin": core_cin, "static_misfit": misfit}
     return params, notes
@@ -583,7 +619,7 @@ def fit_steer(folder, includes, params, transistor_waves):
     cards, dut = [], []
     for k, (charge, width) in enumerate(cases):
         cards.append(model_card(f"peakhold_probe{k}", dict(params, qsteer=charge, wsteer=width)))
-        dut += [f"rin{k} in_src in{k} 2k", f"ndut{k} in{k} hold{k} out{k} vbase rst_in 0 peakhold_probe{k}"]
+        dut += [f"rin{k} in_src in{k} 2k", f"ndut{k} in{k} hold{k} out{k} vbase rst_in 0 chg{k} peakhold_probe{k}"]
     (folder / "steering_cards.sp").write_text("".join(cards))
     dut.append(f".include {folder / 'steering_cards.sp'}")
     inputs = [f"v(in{k})" for k in range(len(cases))]
@@ -614,7 +650,7 @@ def main():
     try:
         params, notes = fit_blocks(folder, header, netlist, vddl)
         transistor_waves = run_captures(folder, "capture_transistors", includes, train, transistor_dut(),
-                                        ["v(in)"], ["v(xdut.hold)"], ["v(out)"])
+                                        ["v(in)"], ["v(xdut.hold)"], ["v(out)", "v(pf)"])
         transistors = captures_of(transistor_waves, train, "v(in)", "v(xdut.hold)", "v(out)")
         qsteer, wsteer, targets = fit_steer(folder, includes, params, transistor_waves)
         params.update(qsteer=qsteer, wsteer=wsteer)
@@ -622,10 +658,13 @@ def main():
 
         params_file = folder / "model_params.sp"
         model_waves = run_captures(folder, "capture_model", includes, train, LOADS + model_dut(params_file),
-                                   ["v(in)"], ["v(hold)"], ["v(out)"])
+                                   ["v(in)"], ["v(hold)"], ["v(out)", "v(chg)"])
         model = captures_of(model_waves, train, "v(in)", "v(hold)", "v(out)")
         model_moves = hold_moves(model_waves, train, "v(in)", "v(hold)", [STEER_SMALL_MV, STEER_LARGE_MV])
         agreement = agreement_mv(transistors, model)
+        one_us = train[:len(AMPLITUDES_MV)]
+        falls_t = flag_falls(transistor_waves, one_us, "v(in)", "v(pf)", vddl / 2, AMPLITUDES_MV)
+        falls_m = flag_falls(model_waves, one_us, "v(in)", "v(chg)", 0.5, AMPLITUDES_MV)
         droop = read_droop(simulate(folder, compose(folder, "droop_model", [DECKS / "droop.sp"], header, netlist,
                                                     extra=model_dut(params_file))))
     except FitError as exc:
@@ -651,6 +690,8 @@ def main():
               f"transistors, {out_m:.6f} V on the model, read {READ_AFTER_PEAK_US:g} us after the peak")
     print(f"shift of the {SHORT_AMPLITUDE_MV} mV hold, {SHORT_PEAKING_US:g} us against {PEAKING_US:g} us peaking (mV): "
           f"transistors {short_shift_mv(transistors):+.3f}, model {short_shift_mv(model):+.3f}")
+    print("flag fall after the input peak at 1 us peaking (ns), the transistors' pf and the model's chg: "
+          + ", ".join(f"{a} mV {t * 1e9:.0f} {m * 1e9:.0f}" for a, t, m in zip(AMPLITUDES_MV, falls_t, falls_m)))
     print(f"agreement_mv = {agreement:.4f}")
     for rate in droop:
         print(f"droop_uv_per_us = {rate:.4f}")

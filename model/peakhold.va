@@ -1,7 +1,7 @@
 // Continuous-time behavioural model of the peak-hold path, from IN to OUT.
 //
-// model/fit.py sets gain, offset, gm, imax, fbw, chold, cin, qsteer, wsteer, leak, gleak, fgain
-// and foffset from block runs of the extracted cells at the corner. The others are not measured:
+// model/fit.py sets gain, offset, gm, imax, fbw, chold, cin, qsteer, wsteer, leak, gleak, fgain,
+// foffset and ithr from block runs of the extracted cells at the corner. The others are not measured:
 //   vsmooth  0.1 mV   chosen twenty times below the loop's error at 0.1 uA of charging current
 //                     (gm about 55 uS), so the rounded knee moves no held value
 //   vrst     VDDL/2   written by fit.py from the corner's logic supply, the middle of rst's swing
@@ -11,12 +11,14 @@
 //                     capture is read within 0.5 us of a reset
 //   rout     10 kOhm  1/gm of the follower at its gm/ID of 13 and 8 uA (follower cell), which
 //                     settles OUT on the ADC's 2 pF in about 20 ns
+//   iwidth   2 nA     chosen a twentieth of the flag's threshold, so chg switches as the
+//                     current crosses ithr; the cell's own delay is not modelled
 `include "constants.vams"
 `include "disciplines.vams"
 
-module peakhold(in, hold, out, vbase, rst, vss);
-    inout in, hold, out, vbase, rst, vss;
-    electrical in, hold, out, vbase, rst, vss;
+module peakhold(in, hold, out, vbase, rst, vss, chg);
+    inout in, hold, out, vbase, rst, vss, chg;
+    electrical in, hold, out, vbase, rst, vss, chg;
     electrical lag;
 
     // HOLD PATH
@@ -46,6 +48,10 @@ module peakhold(in, hold, out, vbase, rst, vss);
     parameter real fgain   = 1.0;                   // out against hold (V/V)
     parameter real foffset = -0.67;                 // out at hold = 0, extrapolated (V)
     parameter real rout    = 10e3 from (0:inf);     // output resistance (Ohm)
+
+    // PEAK FLAG
+    parameter real ithr    = 45e-9 from (0:inf);    // charging current at which the flag falls (A)
+    parameter real iwidth  = 2e-9 from (0:inf);     // width of the flag's transition (A)
 
     real error, drive, target, closed;
 
@@ -83,5 +89,9 @@ module peakhold(in, hold, out, vbase, rst, vss);
 
         // FOLLOWER
         I(out, vss) <+ (V(out, vss) - fgain * V(hold, vss) - foffset) / rout;
+
+        // PEAK FLAG
+        // chg is 1 V while the charging current exceeds ithr and reset is open, 0 V otherwise.
+        V(chg, vss) <+ (1.0 - closed) * 0.5 * (1.0 + tanh((imax * V(lag, vss) - ithr) / iwidth));
     end
 endmodule

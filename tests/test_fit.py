@@ -391,3 +391,45 @@ def test_steering_takes_the_closest_width_within_its_misfit():
 def test_steering_closest_width_beyond_its_misfit_is_refused():
     with pytest.raises(fit.FitError, match="no width"):
         fit.fit_steering((-0.14e-3, -2e-3), (0.0, 0.0), step_probes(0.1), 1e-15)
+
+
+# PEAK FLAG
+
+def flag_waves(fall_after_peak):
+    # One 50 mV pulse from 1.6 us, peaking at 2.6 us; the flag rises at 1.8 us and falls
+    # fall_after_peak after the input peak, sampled every 10 ns.
+    times = [k * 10e-9 for k in range(600)]
+    inputs = [1.3 + 0.05 * math.exp(-((t - 2.6e-6) / 0.5e-6) ** 2) for t in times]
+    flag = [1.2 if 1.8e-6 <= t < 2.6e-6 + fall_after_peak else 0.0 for t in times]
+    return {"time": times, "v(in)": inputs, "v(pf)": flag}
+
+
+@pytest.mark.parametrize("after", [40e-9, 300e-9, -50e-9])
+def test_flag_fall_measured_from_the_input_peak(after):
+    falls = fit.flag_falls(flag_waves(after), [(50, 1.0)], "v(in)", "v(pf)", 0.6, [50])
+    assert falls[0] == pytest.approx(after, abs=11e-9)
+
+
+def test_flag_that_never_rises_fails():
+    waves = flag_waves(40e-9)
+    waves["v(pf)"] = [0.0] * len(waves["time"])
+    with pytest.raises(fit.FitError, match="never rises"):
+        fit.flag_falls(waves, [(50, 1.0)], "v(in)", "v(pf)", 0.6, [50])
+
+
+def test_flag_that_never_falls_fails():
+    waves = flag_waves(40e-9)
+    waves["v(pf)"] = [1.2 if t >= 1.8e-6 else 0.0 for t in waves["time"]]
+    with pytest.raises(fit.FitError, match="does not fall"):
+        fit.flag_falls(waves, [(50, 1.0)], "v(in)", "v(pf)", 0.6, [50])
+
+
+@pytest.mark.parametrize("text", ["", "flag threshold 4.5e-08\nflag threshold 4.5e-08\n", "flag threshold 2.0\n",
+                                  "flag threshold soon\n", "flag threshold -4.5e-08\n"])
+def test_missing_or_implausible_flag_threshold_fails(text):
+    with pytest.raises(fit.FitError):
+        fit.read_flag(text)
+
+
+def test_flag_threshold_read():
+    assert fit.read_flag("Doing analysis\nflag threshold 4.512e-08\n") == pytest.approx(45.12e-9)

@@ -46,7 +46,7 @@ def test_pulse_deck_schedule(tmp_path):
     text = deck.read_text()
     assert "0.050000 * shaped(time, 1.600u, 1u)" in text
     assert "1.000000 * shaped(time, 7.100u, 1u)" in text
-    assert "ndut in hold out vbase rst_in 0 peakhold_fit" in text
+    assert "ndut in hold out vbase rst_in 0 chg peakhold_fit" in text
     assert f".include {tmp_path / 'model_params.sp'}" in text
 
 

@@ -423,6 +423,7 @@ PARAMETERS = {
     "foffset": ("V", "follower output at hold = 0, extrapolated"),
     "qsteer": ("C", "charge that leaves hold as the pair steers to fb"),
     "wsteer": ("V", "hold above its balance point at 76 % of that charge"),
+    "ithr": ("A", "charging current at which the peak flag falls"),
 }
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot IN, hold, OUT and READY from a function or wake run (ngspice wrdata file)."""
+"""Plot IN, hold, OUT, READY, pf and PEAK from a function run (ngspice wrdata file)."""
 
 import argparse
 import sys
@@ -9,26 +9,32 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-LABELS = ["IN", "hold", "OUT", "READY"]
+ANALOG = [("v(in)", "IN"), ("v(xdut.xanalog.hold)", "hold"), ("v(out)", "OUT")]
+LOGIC = [("v(ready)", "READY"), ("v(xdut.pf)", "pf"), ("v(peak)", "PEAK")]
 
 
-def read_wrdata(path, count):
-    """Columns come in (time, value) pairs, one pair for each saved vector."""
-    times, values = [], [[] for _ in range(count)]
+def read_wrdata(path, names):
+    """Named columns of a wrdata file with one scale and a header line."""
     with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2 * count:
-                raise ValueError(f"{path}:{number}: expected {2 * count} columns, got {len(fields)}")
-            numbers = [float(field) for field in fields]
-            times.append(numbers[0])
-            for index in range(count):
-                values[index].append(numbers[2 * index + 1])
-    if not times:
+        lines = handle.read().splitlines()
+    if not lines:
+        raise ValueError(f"{path}: empty")
+    header = lines[0].split()
+    missing = [name for name in ["time"] + names if name not in header]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    columns = {name: [] for name in ["time"] + names}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise ValueError(f"{path}:{number}: expected {len(header)} columns, got {len(fields)}")
+        for name in columns:
+            columns[name].append(float(fields[header.index(name)]))
+    if not columns["time"]:
         raise ValueError(f"{path}: no samples")
-    return times, values
+    return columns
 
 
 def main():
@@ -36,18 +42,19 @@ def main():
     parser.add_argument("waves")
     parser.add_argument("png")
     args = parser.parse_args()
-    times, values = read_wrdata(args.waves, len(LABELS))
-    micro = [t * 1e6 for t in times]
+    waves = read_wrdata(args.waves, [name for name, _ in ANALOG + LOGIC])
+    micro = [t * 1e6 for t in waves["time"]]
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5),
-                                         gridspec_kw={"height_ratios": [3, 1]})
-    for label, trace in zip(LABELS[:3], values[:3]):
-        top.plot(micro, trace, label=label, linewidth=1)
+                                         gridspec_kw={"height_ratios": [3, 1.5]})
+    for name, label in ANALOG:
+        top.plot(micro, waves[name], label=label, linewidth=1)
     top.set_ylabel("V")
     top.legend(loc="upper left")
     top.grid(True, alpha=0.3)
-    bottom.plot(micro, values[3], color="black", linewidth=1)
-    bottom.set_ylabel("READY (V)")
+    for offset, (name, label) in enumerate(LOGIC):
+        bottom.plot(micro, [v + 1.5 * offset for v in waves[name]], linewidth=1, label=label)
+    bottom.set_yticks([0.6 + 1.5 * k for k in range(len(LOGIC))], [label for _, label in LOGIC])
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
     figure.tight_layout()
