@@ -320,6 +320,32 @@ repeated here; they are in the results table of the README and the datasheet.
      - tests/test_inl.py, tests/test_datasheet.py, tests/test_fit.py (a bowed and a stepped
        static transfer, a two-pole response, damaged logs) and tests/test_records.py (a missing
        model run)
+   * - R19
+     - False or stale PEAK at each re-arm. With reset closed and IN at VBASE the rectifier
+       already sources 35 to 40 nA into the reset switch, plus 39 nA per mV of offset, so about
+       half the channels would hold chg above the flag's threshold through BIAS, SETTLE and
+       CLEAR; and a controller that answers PEAK with an immediate CLEAR re-armed while IN was
+       still 12 to 27 mV up, so hold caught the tail.
+     - major
+     - chg is held low while sleep or rst is high; the sequencer blanks pf for 8 cycles after
+       reset opens; after a PEAK, reset stays closed until 44 cycles after PEAK rose (REARM).
+     - flag bench, false_pf row (no pf in 20 us after reset opens over 30 offset seeds); logic
+       bench cases clear_after_peak and blanking_end; wake bench, peak_before_pulse row
+   * - R20
+     - PEAK late. Only the 15 nA sink discharges chg, so a full-swing chg on 5 to 6 fF would
+       take 275 to 740 ns to fall, and PEAK would come 0.5 to 1.0 us after the peak.
+     - major
+     - chg's swing is clamped a little above a comparator's reference, a Schmitt trigger
+       restores VDDA levels, and the down-shifter is driven from the restored levels.
+     - flag bench, pf_latency row (at most 250 ns at every corner); function bench,
+       peak_latency row (at most 1 us at every corner)
+   * - R22
+     - PEAK stayed high through a second pulse in the same READY window, so a conversion started
+       on PEAK could read a moving OUT.
+     - major
+     - A pf high while PEAK is up drops PEAK; PEAK rises again 2 cycles after the new turn-over.
+     - logic bench case pile_up; the function bench prints PEAK's drop and rise for its 500 mV
+       pulse, which starts while PEAK of the 50 mV pulse is up, and its peak_hold_error row
    * - R21
      - A feedthrough row read as the held value's move while IN returns fails even with no
        wiring: as IN falls, the fb device takes the whole tail current and its gate charge
