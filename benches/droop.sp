@@ -22,7 +22,9 @@ bpulse in_src 0 v = 1.3 + 0.05 * shaped(time, t_late, 1u) + 1.0 * shaped(time, t
 rin in_src in 2k
 
 * MACRO AND LOAD
-xdut vdda vddl 0 ibias vbase in out sleep_in rst_in analog
+xdut vdda vddl 0 ibias vbase in out sleep_in rst_in pf analog
+* pf into the sequencer's input
+cpf pf 0 5f
 xadc out 0 adc_load
 
 .control

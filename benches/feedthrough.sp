@@ -31,7 +31,9 @@ vmark mark 0 pwl(0 0 {t_large} 0 {t_large + 1n} 1 {pk_large} 1 {pk_large + 1n} 0
 rmark mark 0 1meg
 
 * MACRO AND LOAD
-xdut vdda vddl 0 ibias vbase in out sleep_in rst_in analog
+xdut vdda vddl 0 ibias vbase in out sleep_in rst_in pf analog
+* pf into the sequencer's input
+cpf pf 0 5f
 xadc out 0 adc_load
 
 .control

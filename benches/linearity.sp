@@ -45,7 +45,9 @@ bpulse in_src 0 v = 1.3 + a1 * shaped(time, t1, tpk) + a2 * shaped(time, t2, tpk
 rin in_src in 2k
 
 * MACRO AND ADC
-xdut vdda vddl 0 ibias vbase in out sleep_in rst_in analog
+xdut vdda vddl 0 ibias vbase in out sleep_in rst_in pf analog
+* pf into the sequencer's input
+cpf pf 0 5f
 xadc out 0 adc_load
 
 .control

@@ -32,7 +32,7 @@ vinject inject 0 dc 0 ac 1
 icharge hold 0 {icharge}
 
 * CORE AND LOADS
-xcore vdda 0 ibias vbase in fb hold out sleep sleepb rst core
+xcore vdda 0 ibias vbase in fb hold out sleep sleepb rst flag flagb core
 xadc out 0 adc_load
 
 * probe for the capacitance at x

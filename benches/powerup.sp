@@ -33,9 +33,11 @@ rin_fast vbase in_fast 2k
 rin_slow vbase in_slow 2k
 
 * MACROS AND ADC LOADS
-xfast vdda_fast vddl 0 ibias_fast vbase in_fast out_fast sleep_fast rst_fast analog
+xfast vdda_fast vddl 0 ibias_fast vbase in_fast out_fast sleep_fast rst_fast pf_fast analog
+cpf_fast pf_fast 0 5f
 xadc_fast out_fast 0 adc_load
-xslow vdda_slow vddl 0 ibias_slow vbase in_slow out_slow sleep_slow rst_slow analog
+xslow vdda_slow vddl 0 ibias_slow vbase in_slow out_slow sleep_slow rst_slow pf_slow analog
+cpf_slow pf_slow 0 5f
 xadc_slow out_slow 0 adc_load
 
 .control

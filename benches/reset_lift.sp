@@ -22,7 +22,9 @@ vpulse in_src 0 pwl(0 1.3 {t_rise} 1.3 {t_top} {1.3 + amp} {t_fall} {1.3 + amp} 
 rin in_src in 2k
 
 * MACRO AND LOAD
-xdut vdda vddl 0 ibias vbase in out sleep_in rst_in analog
+xdut vdda vddl 0 ibias vbase in out sleep_in rst_in pf analog
+* pf into the sequencer's input
+cpf pf 0 5f
 xadc out 0 adc_load
 
 .control

@@ -426,7 +426,8 @@ LOADS = ["rin in_src in 2k", "xadc out 0 adc_load"]
 
 
 def transistor_dut():
-    return LOADS + ["xibias ibias ibias_mirror", "xdut vdda vddl 0 ibias vbase in out sleep_in rst_in analog"]
+    return LOADS + ["xibias ibias ibias_mirror", "xdut vdda vddl 0 ibias vbase in out sleep_in rst_in pf analog",
+                     "cpf pf 0 5f"]
 
 
 def model_dut(params_file):

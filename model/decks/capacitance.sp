@@ -17,7 +17,7 @@ vin in_src 0 1.3
 rin in_src in 2k
 iramp 0 hold pwl(0 0 1u 0 1.001u 1u)
 
-xcore vdda 0 ibias vbase in hold hold out sleep sleepb rst core
+xcore vdda 0 ibias vbase in hold hold out sleep sleepb rst flag flagb core
 xadc out 0 adc_load
 
 * ARRAY UNIT

@@ -22,7 +22,7 @@ icharge hold 0 {charging}
 vshort hold shorted 0
 cshort shorted 0 1
 
-xcore vdda 0 ibias vbase in fb hold out sleep sleepb rst core
+xcore vdda 0 ibias vbase in fb hold out sleep sleepb rst flag flagb core
 xadc out 0 adc_load
 
 .control

@@ -18,7 +18,7 @@ vrst rst 0 0
 vin in 0 1.3
 vhold hold 0 pwl(0 {start} 10u {start} 10.01u {level})
 
-xcore vdda 0 ibias vbase in hold hold out sleep sleepb rst core
+xcore vdda 0 ibias vbase in hold hold out sleep sleepb rst flag flagb core
 xadc out 0 adc_load
 
 * gmin alone would add a picoampere at hold

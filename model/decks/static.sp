@@ -15,7 +15,7 @@ vin in_src 0 1.5
 rin in_src in 2k
 icharge hold 0 {charging}
 
-xcore vdda 0 ibias vbase in hold hold out sleep sleepb rst core
+xcore vdda 0 ibias vbase in hold hold out sleep sleepb rst flag flagb core
 xadc out 0 adc_load
 
 .control
