@@ -6,16 +6,16 @@
 xmp_copy chg x vdda vdda sg13_hv_pmos w=0.4u l=2u   $ 0.40, 0.45 and 0.37 of the charging current at 40 nA (typical, slow, fast), about twice W/L because it is narrow; 2.0 to 2.9 fF of gate on x
 xmn_sink chg vbn vss vss sg13_hv_nmos w=0.6u l=24u   $ W/L 1/267 of a 4 uA bias unit (20/3), 15 nA by W/L, 11.5 to 14.5 nA simulated
 xmp_clamp vss vss chg vdda sg13_hv_pmos w=0.3u l=0.5u   $ n-well on vdda: the body effect puts its knee at 1.06 to 1.22 V (0.2 nA) and 1.20 to 1.31 V (15 nA) with a 0.15 um2 gate
-xmn_rst chg rst vss vss sg13_hv_nmos w=0.3u l=0.5u   $ 180 uA/um at VGS 2.0 (nmos slow): holds chg near VSS against the copy's 3.2 uA when reset takes the whole tail
+xmn_rst chg rst vss vss sg13_hv_nmos w=0.3u l=0.5u   $ 180 uA/um at VGS 2.0 (nmos slow): chg at 13 mV against the copy's 2.5 uA when reset takes the whole 8 uA tail
 xmn_sleep chg sleep vss vss sg13_hv_nmos w=0.3u l=0.5u   $ same point as xmn_rst
 
 * REFERENCE
-* The replica is the clamp's device 133 times wider at the same current, so vref sits where the
-* clamp carries about 0.1 nA and tracks it over the corners. With the sink open, the clamp alone
+* The replica is the clamp's device 133 times wider at half the current, so vref sits where the
+* clamp carries about 0.05 nA and tracks it over the corners. With the sink open, the clamp alone
 * then takes chg down to vref in 0.4 us or more.
 xmn_bias pbias vbn vss vss sg13_hv_nmos w=0.6u l=24u   $ same device as the sink
 xmp_bias pbias pbias vdda vdda sg13_hv_pmos w=0.3u l=2u   $ 45 nA/um at L=2 (pmos typical), Vsg 0.65 V
-xmp_ref vref pbias vdda vdda sg13_hv_pmos w=0.3u l=2u   $ 1:1 with xmp_bias
+xmp_ref vref pbias vdda vdda sg13_hv_pmos w=0.3u l=4u   $ half the current of xmp_bias
 xmp_replica vss vss vref vdda sg13_hv_pmos w=40u l=0.5u   $ 133 times the clamp's W at its L
 
 * COMPARATOR
