@@ -62,6 +62,54 @@ schematic, run with `signoff sim signoff/peakhold.toml BENCH --corner C` unless 
   1.63 V rather than the 0.4 to 1.4 V first planned. The sink keeps ample headroom (Vdsat 0.13 V at
   slow).
 
+## Peak flag and sequencer
+
+Figures here are from the schematic at the corner named, with `signoff sim signoff/peakhold.toml
+flag --schematic`, or from DC sweeps of the flag cell with a rectifier diode and a bias diode in
+a scratch deck (called standalone below), unless marked extracted.
+
+- **Narrow copy too strong.** A 0.3/1 copy of the rectifier's diode carried about as much current
+  as the 1.5/2 diode itself, which put the flag's threshold at 5 to 10 nA. A 0.4/2 copy carries
+  0.37 to 0.45 of the charging current, and the threshold is 25 to 42 nA (standalone).
+- **Narrow sink spread over corners.** A 0.3/16 sink from vbn gave 6.6 to 10.3 nA; a 0.6/24 sink
+  gives 11.5 to 14.5 nA.
+- **Clamp well on chg.** A PMOS clamp with its n-well on chg put about 10 fF of gate-to-bulk on chg,
+  and the flag fell 300 to 400 ns after the current did. With the well on VDDA, the body effect
+  sets a 1.2 to 1.3 V knee with a 0.3/0.5 device, and chg carries about 2 fF.
+- **A plain input stage hides an open sink.** With an NMOS input tripping near its threshold and a
+  diode clamp, the clamp carries nanoamperes at the trip point and discharges chg alone within
+  about 80 ns, so an open sink goes unseen. No sizing that keeps chg under a few fF gives both the
+  speed and a visible fault. chg is therefore compared with a replica of the clamp.
+- **Slow comparator output.** With a 30 nA tail and a Schmitt trigger tripping near VDDA - 0.7 V
+  the output swung about 2 V and took over 100 ns. A 65 nA tail, a 1:2 mirror and a long feedback
+  NMOS (rising trip 1.53 to 1.64 V) give a pf latency of 30 to 124 ns.
+- **Fault margin at fast.** With the replica 67 times the clamp at full current, the open-sink
+  fault read only 257 to 314 ns at fast. Running the reference at half current raised it to 475 to
+  513 ns, for about 20 mV more swing on chg.
+- **AC capacitance misleads at 0 V.** An AC probe at the starting operating point read 20.6 fF on
+  chg, because the sink sits in its linear region at 0 V. A 45 nA current injected at the end of
+  the run reads 1.9 to 2.1 fF.
+- **Timestep stop on one seed.** One mismatch seed of 30 stopped with "timestep too small" at
+  27.08 us as the flag switched, under a 20 ns step cap. A 5 ns cap runs it through; this is the
+  PSP hazard of the whole-circuit notes below.
+- **A failed measure voids the fault run.** A `.meas when` that finds no crossing, as with the
+  sink open, voids the run, so the fault would show as a crash rather than a catch. The flag bench
+  reads crossings from vectors and prints a measured figure, or a bound, instead.
+- **The gate netlist grew by half on the first cut.** An up-counter with a separate blanking
+  reload and a rearm count came to 109 cells and 1180 transistors, against 64 and 796 before
+  PEAK. One down-counter that loads each state's length on entry and stops at zero, a fourth pf
+  synchroniser stage for the 3-cycle high run, and FLAG loading the rearm wait that ARMED and
+  REARM go on counting give 91 cells and 1066 transistors, with the state codes chosen from 250
+  encodings tried for the smallest netlist.
+- **Icarus rejected a ternary between two enum values** ("This assignment requires an explicit
+  cast"). It is written as an if/else chain.
+- **The logic bench compared only the RTL with the reference model**, while the bench's note said
+  both views were simulated. The testbench now runs on the RTL and on the gate netlist, and each
+  failure count is judged.
+- **REARM only on the CLEAR path.** If WAKE drops and returns just after PEAK, READY can rise 42
+  cycles after PEAK instead of 44 (43 through RST_N). Holding the wait there would need a counter
+  that runs through SLEEP, so the rule is kept for CLEAR, which is the controller's path.
+
 ## Whole-circuit simulation
 
 - **Gate netlist without wire loads.** The first sequencer netlist had no capacitance on its nets
