@@ -214,3 +214,216 @@ def write(top, path):
     library.add(top, *top.dependencies(True))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
+
+
+# SMALL VIAS
+CUT = 0.19
+PAD1 = 0.31  # Metal1 under a Via1, square for the 0.09 um2 minimum area
+PAD2 = 0.29  # Via1 to Via3 landings, 0.05 all round
+SPACE = 0.21  # Metal2 to Metal4 spacing
+
+
+def cut(cell, layer, x, y, below, above, below_pad=PAD2, above_pad=PAD2):
+    """One via cut centred on (x, y) with square landings on the metals either side."""
+    rect(cell, layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+    rect(cell, below, x - below_pad / 2, y - below_pad / 2, x + below_pad / 2, y + below_pad / 2)
+    rect(cell, above, x - above_pad / 2, y - above_pad / 2, x + above_pad / 2, y + above_pad / 2)
+
+
+def via12(cell, x, y):
+    cut(cell, VIA1, x, y, METAL1, METAL2, below_pad=PAD1)
+
+
+def via23(cell, x, y):
+    cut(cell, VIA2, x, y, METAL2, METAL3)
+
+
+def via34(cell, x, y):
+    cut(cell, VIA3, x, y, METAL3, METAL4)
+
+
+# TAPS
+
+def ntap(cell, x, y):
+    """A 1 um square n-well tap with its Metal1, without the nBuLay of the kit's ntap1."""
+    rect(cell, ACTIV, x, y, x + 1.0, y + 1.0)
+    for row in range(3):
+        for column in range(3):
+            cx, cy = x + 0.08 + 0.34 * column, y + 0.08 + 0.34 * row
+            rect(cell, CONT, cx, cy, cx + 0.16, cy + 0.16)
+    rect(cell, METAL1, x + 0.03, y + 0.03, x + 0.97, y + 0.97)
+
+
+def ptap(cell, x, y):
+    """The kit's 0.78 um substrate tap with its lower left corner at (x, y)."""
+    cell.add(gdstk.Reference(pcell("ptap1", w="0.78u", l="0.78u"), (x, y)))
+
+
+# DEVICE ROWS
+# A row of single devices with their Activ edges on one line facing a routing channel. Each
+# terminal that is not the row's own supply gets a stub (net, column, y) on Metal2 at that edge.
+
+@dataclass
+class Mos:
+    name: str
+    kind: str
+    width: float
+    length: float
+    left: str   # net of the left diffusion
+    gate: str
+    right: str
+    fingers: int = 1
+
+
+def mos(cell, device, x, edge, facing_up):
+    """Place one MOS PCell with its Activ from x, its channel-side edge on edge.
+
+    Returns the Metal1 strips from left to right, the gate boxes and the Activ box, all in
+    the cell's coordinates.
+    """
+    layout = pcell(device.kind, w=f"{device.width:g}u", l=f"{device.length:g}u", ng=device.fingers)
+    height = device.width / device.fingers
+    base = edge - height if facing_up else edge + height
+    cell.add(gdstk.Reference(layout, (x, base), x_reflection=not facing_up))
+    sign = 1 if facing_up else -1
+
+    def moved(shape):
+        (x0, y0), (x1, y1) = shape
+        y0, y1 = sorted((base + sign * y0, base + sign * y1))
+        return x + x0, y0, x + x1, y1
+
+    def boxes(layer):
+        return sorted((moved(p.bounding_box()) for p in layout.polygons if (p.layer, p.datatype) == layer),
+                      key=lambda box: box[0])
+
+    activ = max(boxes(ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    return boxes(METAL1), boxes(GATPOLY), activ
+
+
+def mos_row(cell, devices, x, edge, facing_up, rail_net, rail_edge, gap=1.0):
+    """Place devices left to right from x; return their stubs and the right end of the row.
+
+    Supply terminals of rail_net run on Metal1 straight to rail_edge. A short gate cannot hold
+    its contact between the strips, so its contact is led past the right strip.
+    """
+    sign = 1 if facing_up else -1
+    stubs = []
+    for device in devices:
+        strips, gates, activ = mos(cell, device, x, edge, facing_up)
+        columns = [(strip[0] + strip[2]) / 2 for strip in strips]
+        terminal_y = edge - sign * PAD1 / 2
+        nets = [device.left if index % 2 == 0 else device.right for index in range(len(strips))]
+
+        if device.fingers == 1:
+            gate_x = (gates[0][0] + gates[0][2]) / 2
+            gate_y = edge + sign * 0.35
+            rect(cell, GATPOLY, gate_x - 0.15, edge + sign * 0.1, gate_x + 0.15, edge + sign * 0.5)
+            rect(cell, CONT, gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
+            if device.length >= 1.5:
+                gate_column = gate_x
+            else:
+                gate_column = columns[-1] + 0.55
+            rect(cell, METAL1, gate_x - PAD1 / 2, gate_y - PAD1 / 2, gate_column + PAD1 / 2, gate_y + PAD1 / 2)
+            via12(cell, gate_column, gate_y)
+            stubs.append((device.gate, gate_column, gate_y))
+        else:
+            # Several fingers share a poly bar 0.25 um off the Activ, whose Metal1 joins the strips
+            # of the gate's own net. Only a gate tied to one of its diffusions is drawn this way.
+            if device.gate not in (device.left, device.right):
+                raise LayoutError(f"{device.name}: a multi-finger gate must be tied to a diffusion")
+            near, far = edge + sign * 0.25, edge + sign * 0.85
+            for gate in gates:
+                rect(cell, GATPOLY, gate[0], edge, gate[2], far)
+            rect(cell, GATPOLY, gates[0][0], near, gates[-1][2], far)
+            bar_y = edge + sign * 0.55
+            rect(cell, METAL1, gates[0][0], bar_y - 0.2, gates[-1][2], bar_y + 0.2)
+            for gate in gates:
+                middle = (gate[0] + gate[2]) / 2
+                rect(cell, CONT, middle - 0.08, bar_y - 0.08, middle + 0.08, bar_y + 0.08)
+            for column, net in zip(columns, nets):
+                if net == device.gate:
+                    rect(cell, METAL1, column - 0.1, min(edge, bar_y), column + 0.1, max(edge, bar_y))
+
+        for column, net, strip in zip(columns, nets, strips):
+            if net == rail_net:
+                outer = strip[1] if facing_up else strip[3]
+                rect(cell, METAL1, column - 0.1, rail_edge, column + 0.1, outer)
+            elif device.fingers > 1 and net == device.gate and column != columns[nets.index(net)]:
+                continue
+            else:
+                via12(cell, column, terminal_y)
+                stubs.append((net, column, terminal_y))
+
+        x = activ[2] + gap + (0.55 if device.fingers == 1 and device.length < 1.5 else 0.0)
+    return stubs, x
+
+
+# CHANNELS
+# Nets run on Metal3 tracks; stubs rise to them on Metal2, links between channels on Metal4.
+
+def channel(cell, stubs, tracks, reach=None):
+    """Draw the stubs up to their tracks and the tracks over their spans.
+
+    tracks maps each net to its track's y; nets may share a y where their spans keep apart.
+    reach maps a net to extra x positions its track must cover (links, pins). Returns spans.
+    """
+    reach = reach or {}
+    spans = {}
+    landed = []
+    for net, column, y in stubs:
+        track = tracks[net]
+        rect(cell, METAL2, column - PAD2 / 2, min(y, track), column + PAD2 / 2, max(y, track))
+        # stubs of one net closer than a space share one cut, with the notch between them filled
+        near = [x for other, x in landed if other == net and abs(x - column) < PAD2 + SPACE]
+        for x in near:
+            rect(cell, METAL2, min(x, column), track - PAD2 / 2, max(x, column), track + PAD2 / 2)
+        if not near:
+            via23(cell, column, track)
+            landed.append((net, column))
+        low, high = spans.get(net, (column, column))
+        spans[net] = (min(low, column), max(high, column))
+    for net, positions in reach.items():
+        low, high = spans.get(net, (positions[0], positions[0]))
+        spans[net] = (min(low, *positions), max(high, *positions))
+
+    clashes = []
+    for index, (net, column, y) in enumerate(stubs):
+        for other, other_column, other_y in stubs[index + 1:]:
+            if abs(column - other_column) >= PAD2 + SPACE:
+                continue
+            if net == other:
+                # close stubs of one net: fill the notch over the span they share
+                low = max(min(y, tracks[net]), min(other_y, tracks[net]))
+                high = min(max(y, tracks[net]), max(other_y, tracks[net]))
+                if high > low:
+                    rect(cell, METAL2, min(column, other_column), low, max(column, other_column), high)
+                continue
+            low = min(y, tracks[net]) - PAD2 / 2
+            high = max(y, tracks[net]) + PAD2 / 2
+            other_low = min(other_y, tracks[other]) - PAD2 / 2
+            other_high = max(other_y, tracks[other]) + PAD2 / 2
+            if low < other_high + SPACE and other_low < high + SPACE:
+                clashes.append((net, other, round(column, 2)))
+    nets = sorted(spans)
+    for index, net in enumerate(nets):
+        for other in nets[index + 1:]:
+            if abs(tracks[net] - tracks[other]) < PAD2 + SPACE:
+                (low, high), (other_low, other_high) = spans[net], spans[other]
+                if low < other_high + PAD2 + SPACE and other_low < high + PAD2 + SPACE:
+                    clashes.append((net, other, "track"))
+    if clashes:
+        raise LayoutError(f"channel clashes: {clashes}")
+
+    for net, (low, high) in spans.items():
+        if high - low < 0.3:
+            low, high = (low + high) / 2 - 0.15, (low + high) / 2 + 0.15
+        rect(cell, METAL3, low - PAD2 / 2, tracks[net] - 0.15, high + PAD2 / 2, tracks[net] + 0.15)
+    return spans
+
+
+def link(cell, x, y0, y1, width=0.3, both=True):
+    """A Metal4 jumper between two Metal3 tracks of one net, or from one track when not both."""
+    via34(cell, x, y0)
+    if both:
+        via34(cell, x, y1)
+    rect(cell, METAL4, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
