@@ -7,10 +7,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import core
 import kit
 import level_shifter
+import level_shifter_down
 
 CHANNEL = 7.0     # between the shifters and the core, for the control wires
 EDGE = 3.0        # left of the shifters, for the input wires
 SPLIT = 1.0       # between the two shifters' substrate ties
+DOWN_GAP = 3.0    # between the down-shifter and the core, for the flag pair
 
 
 def draw():
@@ -83,6 +85,32 @@ def draw():
     kit.vwire(cell, kit.METAL4, jog, kit.centre(out)[1], kit.centre(target)[1] + 0.2)
     kit.hwire(cell, kit.METAL4, jog - 0.2, target[2], kit.centre(target)[1])
 
+    # DOWN-SHIFTER
+    # above the sleep shifter and IN, its flag and flagb tracks level with the core's pins
+    down = level_shifter_down.draw()
+    (_, down_flagb), = down.pins["flagb"]
+    _, core_flagb = core_block.pin("flagb")
+    down_x = -DOWN_GAP - down.size[0]
+    down_y = kit.centre(core_flagb)[1] - kit.centre(down_flagb)[1]
+    down_block = kit.Placed(cell, down, down_x, down_y)
+    for net in ("flag", "flagb"):
+        _, pin = down_block.pin(net)
+        _, target = core_block.pin(net)
+        y = kit.centre(pin)[1]
+        kit.via_at(cell, kit.METAL2, kit.METAL3, pin[2] - 0.2, y, size=0.4)
+        kit.hwire(cell, kit.METAL2, pin[2] - 0.4, target[2], y, width=0.3)
+
+    # vddl from the riser, vss down through the sleep shifter to the shared strip on Metal4
+    _, down_vddl = down_block.pin("vddl")
+    tap_x = down_block.x + 1.0
+    kit.vias(cell, kit.METAL1, kit.METAL4, tap_x - 0.4, down_vddl[1] + 0.1, tap_x + 0.4, down_vddl[3] - 0.1)
+    kit.rect(cell, kit.METAL4, vddl_x, down_vddl[1] + 0.1, tap_x + 0.4, down_vddl[3] - 0.1)
+    _, down_vss = down_block.pin("vss")
+    drop_x = down_block.x + 6.0
+    kit.vias(cell, kit.METAL1, kit.METAL4, drop_x - 0.4, down_vss[1], drop_x + 0.4, down_vss[3])
+    kit.vias(cell, kit.METAL1, kit.METAL4, drop_x - 0.4, -SPLIT - 0.7, drop_x + 0.4, 0.7)
+    kit.rect(cell, kit.METAL4, drop_x - 0.3, -SPLIT - 0.7, drop_x + 0.3, down_vss[3])
+
     # FB STRAP
     # closes the peak-detect loop: the core's fb corner down onto its hold band
     _, hold = core_block.pin("hold")
@@ -99,6 +127,8 @@ def draw():
         block.pin(net, kit.METAL3, edge, pin[1], pin[2], pin[3])
     for net in ("vss", "ibias", "vbase", "out"):
         block.pins[net] = core_block.pins[net]
+    _, pin = down_block.pin("pf")
+    block.pin("pf", kit.METAL3, edge, pin[1], pin[2], pin[3])
 
     # PROBED NETS
     # the core's and shifters' inner nets, labelled again in this top cell

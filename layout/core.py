@@ -9,13 +9,13 @@ import follower
 import holdcap
 import kit
 import ota
+import peak_flag
 import rectifier
 import reset_switch
 
 CHANNEL = 4.0      # routing channel between blocks in the row
 GAP = 4.0          # between the row and the capacitor array
-TOP_RAIL = (42.0, 44.0)   # vdda on Metal3 above the row
-VBN_BAND = 39.8           # vbn on Metal4 above the row
+FLAG_LIFT = 0.3      # flag n-well just over the follower
 HOLD_BAND = -2.0          # hold on Metal3 between the row and the array
 RST_BAND = -3.4           # rst on Metal4 below the hold band
 FB_END = -1.0             # fb stops 0.6 um above the hold band
@@ -33,6 +33,15 @@ def draw():
     follower_block = kit.Placed(cell, follower.draw(), rect_block.right + CHANNEL, 0.0)
     reset_block = kit.Placed(cell, reset_switch.draw(), follower_block.right + CHANNEL, 0.0)
     right = reset_block.right + 2.0
+
+    # PEAK FLAG
+    # over the follower and abutting the rectifier, with the copy in the corner nearest the diode
+    _, follower_strap = follower_block.pin("vdda")
+    flag_block = kit.Placed(cell, peak_flag.draw(), rect_block.right, follower_strap[3] + FLAG_LIFT)
+    _, flag_rail = flag_block.pins["vdda"][0]
+    top_rail = (flag_rail[1] - 0.6, flag_rail[1] + 1.4)
+    _, flag_vbn = flag_block.pin("vbn")
+    vbn_band = flag_vbn[3] - 0.25
 
     # HOLD CAPACITOR
     # centred under the rectifier's hold output
@@ -55,13 +64,23 @@ def draw():
 
     # VDDA
     # a Metal3 rail above the row, fed from each block's Metal1 strap
-    kit.rect(cell, kit.METAL3, 0.0, TOP_RAIL[0], right, TOP_RAIL[1])
-    for placed, x in ((bias_block, 7.0), (ota_block, ota_block.x + 10.0),
-                      (rect_block, rect_block.x + 9.0), (follower_block, follower_block.x + 15.0)):
+    kit.rect(cell, kit.METAL3, 0.0, top_rail[0], right, top_rail[1])
+    for placed, x in ((bias_block, 7.0), (ota_block, ota_block.x + 10.0), (rect_block, rect_block.x + 9.0)):
         _, strap = placed.pin("vdda")
         kit.vias(cell, kit.METAL1, kit.METAL3, x - 0.6, strap[1] + 0.1, x + 0.6, strap[3] - 0.1)
-        kit.rect(cell, kit.METAL3, x - 0.6, strap[3] - 0.1, x + 0.6, TOP_RAIL[1])
-    block.pins["vdda"] = [(kit.METAL3, (0.0, TOP_RAIL[0], right, TOP_RAIL[1]))]
+        kit.rect(cell, kit.METAL3, x - 0.6, strap[3] - 0.1, x + 0.6, top_rail[1])
+    block.pins["vdda"] = [(kit.METAL3, (0.0, top_rail[0], right, top_rail[1]))]
+
+    # the follower's strap and the flag's lower strap reach the rail on Metal5 through the flag
+    riser = follower_block.x + 15.0
+    _, flag_strap = flag_block.pins["vdda"][1]
+    for low, high in ((follower_strap[1], follower_strap[3]), (flag_strap[1], flag_strap[3])):
+        kit.vias(cell, kit.METAL1, kit.METAL5, riser - 0.6, low + 0.1, riser + 0.6, high - 0.1)
+    kit.vias(cell, kit.METAL3, kit.METAL5, riser - 0.6, top_rail[0], riser + 0.6, top_rail[1])
+    kit.rect(cell, kit.METAL5, riser - 0.6, follower_strap[1] + 0.1, riser + 0.6, top_rail[1])
+    for offset in (5.0, 15.0, 30.0, 40.0):
+        x = flag_block.x + offset
+        kit.vias(cell, kit.METAL1, kit.METAL3, x - 0.6, flag_rail[1] + 0.1, x + 0.6, flag_rail[3] - 0.1)
 
     # VBN
     # bias to the OTA tail in the first channel, then up and along Metal4 to the follower's sink
@@ -73,16 +92,20 @@ def draw():
     kit.hwire(cell, kit.METAL2, jog_x - kit.WIRE / 2, ota_vbn[2], kit.centre(ota_vbn)[1])
     riser_x = jog_x
     kit.via_at(cell, kit.METAL2, kit.METAL3, riser_x, kit.centre(bias_vbn)[1])
-    kit.vwire(cell, kit.METAL3, riser_x, kit.centre(bias_vbn)[1], VBN_BAND + 0.2)
+    kit.vwire(cell, kit.METAL3, riser_x, kit.centre(bias_vbn)[1], vbn_band + 0.2)
     _, follower_vbn = follower_block.pin("vbn")
     sink_x = follower_block.right + 1.9
     kit.hwire(cell, kit.METAL2, follower_vbn[0], sink_x + 0.25, kit.centre(follower_vbn)[1], width=0.3)
     kit.via_at(cell, kit.METAL2, kit.METAL3, sink_x, kit.centre(follower_vbn)[1])
-    kit.vwire(cell, kit.METAL3, sink_x, kit.centre(follower_vbn)[1], VBN_BAND + 0.2)
-    for x in (riser_x, sink_x):
-        kit.via_at(cell, kit.METAL3, kit.METAL4, x, VBN_BAND)
-    kit.hwire(cell, kit.METAL4, riser_x - 0.25, sink_x + 0.25, VBN_BAND, width=0.5)
-    kit.label(cell, "vbn", kit.METAL4, (riser_x + sink_x) / 2, VBN_BAND)
+    # the sink's riser changes to Metal5 below the flag and crosses it to the band
+    step_y = flag_block.y - 0.6
+    kit.vwire(cell, kit.METAL3, sink_x, kit.centre(follower_vbn)[1], step_y + 0.25)
+    kit.via_at(cell, kit.METAL3, kit.METAL5, sink_x, step_y)
+    kit.vwire(cell, kit.METAL5, sink_x, step_y - 0.25, vbn_band + 0.25, width=0.5)
+    kit.via_at(cell, kit.METAL4, kit.METAL5, sink_x, vbn_band)
+    kit.via_at(cell, kit.METAL3, kit.METAL4, riser_x, vbn_band)
+    kit.hwire(cell, kit.METAL4, riser_x - 0.25, sink_x + 0.25, vbn_band, width=0.5)
+    kit.label(cell, "vbn", kit.METAL4, (riser_x + sink_x) / 2, vbn_band)
 
     # HOLD
     # a Metal3 band between the row and the array joins the rectifier output, the array's top
@@ -123,6 +146,12 @@ def draw():
     kit.hwire(cell, kit.METAL4, 0.0, turn_x, RST_BAND)
     block.pin("rst", kit.METAL4, 0.0, RST_BAND - kit.WIRE / 2, 0.8, RST_BAND + kit.WIRE / 2)
 
+    # the flag's rst joins the riser on its own track
+    _, flag_rst = flag_block.pin("rst")
+    rst_y = kit.centre(flag_rst)[1]
+    kit.vwire(cell, kit.METAL3, turn_x, kit.centre(reset_rst)[1], rst_y + 0.15)
+    kit.hwire(cell, kit.METAL3, flag_rst[0], turn_x + kit.WIRE / 2, rst_y, width=0.3)
+
     # VBASE
     _, reset_vbase = reset_block.pin("vbase")
     block.pin("vbase", kit.METAL2, reset_vbase[0], reset_vbase[1], right, reset_vbase[3])
@@ -152,8 +181,37 @@ def draw():
     _, pin = bias_block.pin("ibias")
     ibias_x = kit.centre(pin)[0]
     kit.via_at(cell, kit.METAL2, kit.METAL4, ibias_x, pin[3] - 0.3, size=0.5)
-    kit.vwire(cell, kit.METAL4, ibias_x, pin[3] - 0.55, TOP_RAIL[1] + 2.0, width=0.5)
-    block.pins["ibias"] = [(kit.METAL4, (ibias_x - 0.25, TOP_RAIL[1] + 1.2, ibias_x + 0.25, TOP_RAIL[1] + 2.0))]
+    kit.vwire(cell, kit.METAL4, ibias_x, pin[3] - 0.55, top_rail[1] + 2.0, width=0.5)
+    block.pins["ibias"] = [(kit.METAL4, (ibias_x - 0.25, top_rail[1] + 1.2, ibias_x + 0.25, top_rail[1] + 2.0))]
+
+    # FLAG WIRING
+    # x rises over the rectifier's diode and crosses to the copy's gate, clear of hold and nb
+    _, rect_x = rect_block.pin("x")
+    _, flag_x = flag_block.pin("x")
+    diode_x = rect_block.x + rectifier.MIRROR_X + 0.15
+    x_y = kit.centre(flag_x)[1]
+    kit.vwire(cell, kit.METAL3, diode_x, kit.centre(rect_x)[1], x_y + 0.1, width=0.2)
+    kit.hwire(cell, kit.METAL3, diode_x - 0.1, flag_x[2], x_y, width=0.2)
+
+    # sleep up the left edge, then over the row to the flag; flag and flagb back to the left edge
+    _, bias_sleep = bias_block.pin("sleep")
+    _, flag_sleep = flag_block.pin("sleep")
+    sleep_x, sleep_y = 0.3, kit.centre(flag_sleep)[1]
+    kit.via_at(cell, kit.METAL2, kit.METAL3, sleep_x, kit.centre(bias_sleep)[1], size=0.4)
+    kit.vwire(cell, kit.METAL3, sleep_x, kit.centre(bias_sleep)[1], sleep_y, width=0.3)
+    kit.via_at(cell, kit.METAL2, kit.METAL3, sleep_x, sleep_y, size=0.4)
+    kit.hwire(cell, kit.METAL2, sleep_x - 0.2, flag_sleep[0] + 0.1, sleep_y, width=0.3)
+    for net in ("flag", "flagb"):
+        _, pin = flag_block.pin(net)
+        kit.hwire(cell, kit.METAL2, 0.0, pin[0] + 0.1, kit.centre(pin)[1], width=0.3)
+        block.pins[net] = [(kit.METAL2, (0.0, pin[1], 0.8, pin[3]))]
+
+    # flag's vss strap down to the row's rail on Metal5, between the hold tap and the follower
+    _, flag_vss = flag_block.pin("vss")
+    drop_x = flag_block.x + 3.0
+    kit.vias(cell, kit.METAL1, kit.METAL5, drop_x - 0.4, flag_vss[1] + 0.1, drop_x + 0.4, flag_vss[3] - 0.1)
+    kit.vias(cell, kit.METAL1, kit.METAL5, drop_x - 0.4, 0.1, drop_x + 0.4, 0.9)
+    kit.rect(cell, kit.METAL5, drop_x - 0.4, 0.1, drop_x + 0.4, flag_vss[3] - 0.1)
 
     # PROBED NETS
     _, x_pin = ota_block.pin("x")

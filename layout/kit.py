@@ -310,6 +310,8 @@ def mos_row(cell, devices, x, edge, facing_up, rail_net, rail_edge, gap=1.0):
     stubs = []
     for device in devices:
         strips, gates, activ = mos(cell, device, x, edge, facing_up)
+        if device.fingers == 1:
+            strips = [strips[0], strips[-1]]
         columns = [(strip[0] + strip[2]) / 2 for strip in strips]
         terminal_y = edge - sign * PAD1 / 2
         nets = [device.left if index % 2 == 0 else device.right for index in range(len(strips))]

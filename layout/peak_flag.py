@@ -25,13 +25,14 @@ SENSE_ROWS = (
      Mos("xmp_asleep", "pmosHV", 0.3, 0.5, "vdda", "sleepb", "sense")],
     [Mos("xmp_sleepb", "pmosHV", 0.3, 0.5, "vdda", "sleep", "sleepb"),
      Mos("xmp_flagb", "pmosHV", 0.6, 0.5, "vdda", "flag", "flagb")],
-    [Mos("xmn_rst", "nmosHV", 0.3, 0.5, "vss", "rst", "chg"),
+    [Mos("xmn_chg", "nmosHV", 0.5, 0.5, "tail", "chg", "sense"),
+     Mos("xmn_rst", "nmosHV", 0.3, 0.5, "vss", "rst", "chg"),
      Mos("xmn_sleep", "nmosHV", 0.3, 0.5, "chg", "sleep", "vss"),
-     Mos("xmn_chg", "nmosHV", 0.5, 0.5, "tail", "chg", "sense"),
      Mos("xmn_sink", "nmosHV", 0.6, 24.0, "chg", "vbn", "vss"),
      Mos("xmn_sleepb", "nmosHV", 0.3, 0.5, "vss", "sleep", "sleepb"),
      Mos("xmn_flagb", "nmosHV", 0.3, 0.5, "vss", "flag", "flagb")],
 )
+COPY_X = 3.0
 
 SCHMITT_ROWS = (
     [Mos("xmn_ref", "nmosHV", 0.5, 0.5, "mirror", "vref", "tail"),
@@ -51,17 +52,18 @@ SCHMITT_ROWS = (
 )
 
 # Tracks from the row below upwards; nets on one line keep their spans apart.
-SENSE_TRACKS = [("x", "sense"), ("vss", "vbn"), ("sleepb", "tail"), ("chg", "flag"), ("sleep",),
-                ("flagb",), ("rst",)]
+# chg takes the top track, beside the short vss track, to keep its wiring small
+SENSE_TRACKS = [("x",), ("sleepb", "tail"), ("sleep",), ("flagb",), ("rst",), ("sense", "vbn"), ("vss",),
+                ("chg", "flag")]
 SCHMITT_TRACKS = [("tail", "lower"), ("sense",), ("vbn",), ("flag",), ("vss",), ("vdda", "upper"),
                   ("vref",), ("mirror", "pbias")]
 
 # LINKS AND EXITS
 # x positions of the Metal4 links, the ties from a channel to a strap, and the corridor exits
-LINKS = {"tail": 6.0, "sense": 9.0, "flag": 18.5, "vbn": 22.53}
-SENSE_TIES = {"vss": 6.96}
+LINKS = {"tail": 2.15, "sense": 9.0, "flag": 18.5, "vbn": 22.53}
+SENSE_TIES = {"vss": 8.26}
 SCHMITT_TIES = {"vss": 27.5, "vdda": 18.6}
-EXITS = {"sleep": (0.35, 8.0), "flagb": (0.9, 8.6), "flag": (1.45, 9.2)}
+EXITS = {"sleep": (0.35, 8.9), "flagb": (0.9, 9.45), "flag": (1.45, 10.0)}
 TAP_PITCH = 5.0
 
 
@@ -78,7 +80,7 @@ def draw():
     n1_edge = max(track_a.values()) + CLEAR
     middle = (n1_edge + ROW_GAP + 0.6, n1_edge + ROW_GAP + 0.6 + STRAP)
     copy_group, latch_group, n1_devices = SENSE_ROWS
-    lower, _ = kit.mos_row(cell, copy_group, LEFT, P1_EDGE, True, "vdda", P1_RAIL[1])
+    lower, _ = kit.mos_row(cell, copy_group, COPY_X, P1_EDGE, True, "vdda", P1_RAIL[1])
     more, _ = kit.mos_row(cell, latch_group, LEFT + 35.0, P1_EDGE, True, "vdda", P1_RAIL[1])
     lower += more
     more, n1_end = kit.mos_row(cell, n1_devices, LEFT, n1_edge, False, "vss", middle[0])
