@@ -97,8 +97,8 @@ def draw():
         _, pin = down_block.pin(net)
         _, target = core_block.pin(net)
         y = kit.centre(pin)[1]
-        kit.via_at(cell, kit.METAL2, kit.METAL3, pin[2] - 0.2, y, size=0.4)
-        kit.hwire(cell, kit.METAL2, pin[2] - 0.4, target[2], y, width=0.3)
+        kit.via23(cell, pin[2] - 0.2, y)
+        kit.hwire(cell, kit.METAL2, pin[2] - 0.2 - kit.PAD2 / 2, target[2], y, width=kit.PAD2)
 
     # vddl from the riser, vss down through the sleep shifter to the shared strip on Metal4
     _, down_vddl = down_block.pin("vddl")

@@ -199,8 +199,8 @@ def draw():
     sleep_x, sleep_y = 0.3, kit.centre(flag_sleep)[1]
     kit.via_at(cell, kit.METAL2, kit.METAL3, sleep_x, kit.centre(bias_sleep)[1], size=0.4)
     kit.vwire(cell, kit.METAL3, sleep_x, kit.centre(bias_sleep)[1], sleep_y, width=0.3)
-    kit.via_at(cell, kit.METAL2, kit.METAL3, sleep_x, sleep_y, size=0.4)
-    kit.hwire(cell, kit.METAL2, sleep_x - 0.2, flag_sleep[0] + 0.1, sleep_y, width=0.3)
+    kit.via23(cell, sleep_x, sleep_y)
+    kit.hwire(cell, kit.METAL2, sleep_x - kit.PAD2 / 2, flag_sleep[0] + 0.1, sleep_y, width=0.29)
     for net in ("flag", "flagb"):
         _, pin = flag_block.pin(net)
         kit.hwire(cell, kit.METAL2, 0.0, pin[0] + 0.1, kit.centre(pin)[1], width=0.3)
