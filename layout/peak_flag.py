@@ -47,7 +47,7 @@ SCHMITT_ROWS = (
      Mos("xmp_output", "pmosHV", 0.3, 0.5, "upper", "sense", "flag"),
      Mos("xmp_feedback", "pmosHV", 0.3, 2.0, "upper", "flag", "vss"),
      Mos("xmp_bias", "pmosHV", 0.3, 2.0, "vdda", "pbias", "pbias"),
-     Mos("xmp_ref", "pmosHV", 0.3, 2.0, "vdda", "pbias", "vref"),
+     Mos("xmp_ref", "pmosHV", 0.3, 4.0, "vdda", "pbias", "vref"),
      Mos("xmp_replica", "pmosHV", 40.0, 0.5, "vref", "vss", "vss", fingers=20)],
 )
 
