@@ -19,14 +19,16 @@ CLEAR = 0.9           # row edge to the nearest track
 STRAP = 1.2
 ROW_GAP = 0.6         # deepest Activ to its strap
 
+# A short gate's contact is led out past its right strip, so a device gated by chg or sense has a
+# quiet net on its right, to keep drain-to-gate coupling off those slow nodes.
 SENSE_ROWS = (
     [Mos("xmp_copy", "pmosHV", 0.4, 2.0, "vdda", "x", "chg"),
      Mos("xmp_clamp", "pmosHV", 0.3, 0.5, "chg", "vss", "vss"),
      Mos("xmp_asleep", "pmosHV", 0.3, 0.5, "vdda", "sleepb", "sense")],
     [Mos("xmp_sleepb", "pmosHV", 0.3, 0.5, "vdda", "sleep", "sleepb"),
      Mos("xmp_flagb", "pmosHV", 0.6, 0.5, "vdda", "flag", "flagb")],
-    [Mos("xmn_chg", "nmosHV", 0.5, 0.5, "tail", "chg", "sense"),
-     Mos("xmn_rst", "nmosHV", 0.3, 0.5, "vss", "rst", "chg"),
+    [Mos("xmn_chg", "nmosHV", 0.5, 0.5, "sense", "chg", "tail"),
+     Mos("xmn_rst", "nmosHV", 0.3, 0.5, "chg", "rst", "vss"),
      Mos("xmn_sleep", "nmosHV", 0.3, 0.5, "chg", "sleep", "vss"),
      Mos("xmn_sink", "nmosHV", 0.6, 24.0, "chg", "vbn", "vss"),
      Mos("xmn_sleepb", "nmosHV", 0.3, 0.5, "vss", "sleep", "sleepb"),
@@ -37,14 +39,14 @@ COPY_X = 3.0
 SCHMITT_ROWS = (
     [Mos("xmn_ref", "nmosHV", 0.5, 0.5, "mirror", "vref", "tail"),
      Mos("xmn_tail", "nmosHV", 0.6, 5.0, "tail", "vbn", "vss"),
-     Mos("xmn_lower", "nmosHV", 0.3, 0.5, "vss", "sense", "lower"),
-     Mos("xmn_output", "nmosHV", 0.3, 0.5, "lower", "sense", "flag"),
+     Mos("xmn_lower", "nmosHV", 0.3, 0.5, "lower", "sense", "vss"),
+     Mos("xmn_output", "nmosHV", 0.3, 0.5, "flag", "sense", "lower"),
      Mos("xmn_feedback", "nmosHV", 0.3, 2.0, "lower", "flag", "vdda"),
      Mos("xmn_bias", "nmosHV", 0.6, 24.0, "vss", "vbn", "pbias")],
     [Mos("xmp_mirror", "pmosHV", 0.3, 2.0, "mirror", "mirror", "vdda"),
      Mos("xmp_sense", "pmosHV", 0.6, 2.0, "vdda", "mirror", "sense"),
-     Mos("xmp_upper", "pmosHV", 0.3, 0.5, "vdda", "sense", "upper"),
-     Mos("xmp_output", "pmosHV", 0.3, 0.5, "upper", "sense", "flag"),
+     Mos("xmp_upper", "pmosHV", 0.3, 0.5, "upper", "sense", "vdda"),
+     Mos("xmp_output", "pmosHV", 0.3, 0.5, "flag", "sense", "upper"),
      Mos("xmp_feedback", "pmosHV", 0.3, 2.0, "upper", "flag", "vss"),
      Mos("xmp_bias", "pmosHV", 0.3, 2.0, "vdda", "pbias", "pbias"),
      Mos("xmp_ref", "pmosHV", 0.3, 4.0, "vdda", "pbias", "vref"),
@@ -52,11 +54,13 @@ SCHMITT_ROWS = (
 )
 
 # Tracks from the row below upwards; nets on one line keep their spans apart.
-# chg takes the top track, beside the short vss track, to keep its wiring small
-SENSE_TRACKS = [("x",), ("sleepb", "tail"), ("sleep",), ("flagb",), ("rst",), ("sense", "vbn"), ("vss",),
+# chg takes the top track beside the short vss track, and sense has empty tracks beside it, because
+# both nodes are driven by tens of nA and their wiring sets the flag's delay
+SENSE_TRACKS = [("x",), ("sleepb", "tail"), ("sleep",), ("flagb",), ("rst",), (), ("sense", "vbn"), ("vss",),
                 ("chg", "flag")]
-SCHMITT_TRACKS = [("tail", "lower"), ("sense",), ("vbn",), ("flag",), ("vss",), ("vdda", "upper"),
-                  ("vref",), ("mirror", "pbias")]
+# vref is high impedance, so it runs between the vss and vdda tracks, away from the switching nets
+SCHMITT_TRACKS = [("tail", "lower"), ("vbn",), (), ("sense",), (), ("flag",), ("upper",), ("vss",),
+                  ("vref",), ("vdda",), ("mirror", "pbias")]
 
 # LINKS AND EXITS
 # x positions of the Metal4 links, the ties from a channel to a strap, and the corridor exits
