@@ -22,19 +22,19 @@ ROW_GAP = 0.6         # deepest Activ to its strap
 # A short gate's contact is led out past its right strip, so a device gated by chg or sense has a
 # quiet net on its right, to keep drain-to-gate coupling off those slow nodes.
 SENSE_ROWS = (
-    [Mos("xmp_copy", "pmosHV", 0.4, 2.0, "vdda", "x", "chg"),
-     Mos("xmp_clamp", "pmosHV", 0.3, 0.5, "chg", "vss", "vss"),
-     Mos("xmp_asleep", "pmosHV", 0.3, 0.5, "vdda", "sleepb", "sense")],
+    [Mos("xmp_copy", "pmosHV", 0.4, 2.0, "chg", "x", "vdda"),
+     Mos("xmp_asleep", "pmosHV", 0.3, 0.5, "sense", "sleepb", "vdda"),
+     Mos("xmp_clamp", "pmosHV", 0.3, 0.5, "chg", "vss", "vss")],
     [Mos("xmp_sleepb", "pmosHV", 0.3, 0.5, "vdda", "sleep", "sleepb"),
      Mos("xmp_flagb", "pmosHV", 0.6, 0.5, "vdda", "flag", "flagb")],
-    [Mos("xmn_chg", "nmosHV", 0.5, 0.5, "sense", "chg", "tail"),
-     Mos("xmn_rst", "nmosHV", 0.3, 0.5, "chg", "rst", "vss"),
+    [Mos("xmn_rst", "nmosHV", 0.3, 0.5, "chg", "rst", "vss"),
      Mos("xmn_sleep", "nmosHV", 0.3, 0.5, "chg", "sleep", "vss"),
+     Mos("xmn_chg", "nmosHV", 0.5, 0.5, "sense", "chg", "tail"),
      Mos("xmn_sink", "nmosHV", 0.6, 24.0, "chg", "vbn", "vss"),
      Mos("xmn_sleepb", "nmosHV", 0.3, 0.5, "vss", "sleep", "sleepb"),
      Mos("xmn_flagb", "nmosHV", 0.3, 0.5, "vss", "flag", "flagb")],
 )
-COPY_X = 3.0
+COPY_X = 4.0
 
 SCHMITT_ROWS = (
     [Mos("xmn_ref", "nmosHV", 0.5, 0.5, "mirror", "vref", "tail"),
@@ -64,8 +64,8 @@ SCHMITT_TRACKS = [("tail", "lower"), ("vbn",), (), ("sense",), (), ("flag",), ("
 
 # LINKS AND EXITS
 # x positions of the Metal4 links, the ties from a channel to a strap, and the corridor exits
-LINKS = {"tail": 2.15, "sense": 9.0, "flag": 18.5, "vbn": 22.53}
-SENSE_TIES = {"vss": 8.26}
+LINKS = {"tail": 8.49, "sense": 7.83, "flag": 18.5, "vbn": 22.53}
+SENSE_TIES = {"vss": 11.44}
 SCHMITT_TIES = {"vss": 27.5, "vdda": 18.6}
 EXITS = {"sleep": (0.35, 8.9), "flagb": (0.9, 9.45), "flag": (1.45, 10.0)}
 TAP_PITCH = 5.0
