@@ -56,7 +56,7 @@ SCHMITT_ROWS = (
 # Tracks from the row below upwards; nets on one line keep their spans apart.
 # chg takes the top track beside the short vss track, and sense has empty tracks beside it, because
 # both nodes are driven by tens of nA and their wiring sets the flag's delay
-SENSE_TRACKS = [("x",), ("sleepb", "tail"), ("sleep",), ("flagb",), ("rst",), (), ("sense", "vbn"), ("vss",),
+SENSE_TRACKS = [("x",), ("sleepb",), ("sleep",), ("flagb",), ("rst",), ("tail",), ("sense", "vbn"), ("vss",),
                 ("chg", "flag")]
 # vref is high impedance, so it runs between the vss and vdda tracks, away from the switching nets
 SCHMITT_TRACKS = [("tail", "lower"), ("vbn",), (), ("sense",), (), ("flag",), ("upper",), ("vss",),
@@ -64,7 +64,7 @@ SCHMITT_TRACKS = [("tail", "lower"), ("vbn",), (), ("sense",), (), ("flag",), ("
 
 # LINKS AND EXITS
 # x positions of the Metal4 links, the ties from a channel to a strap, and the corridor exits
-LINKS = {"tail": 8.49, "sense": 7.83, "flag": 18.5, "vbn": 22.53}
+LINKS = {"tail": 5.6, "sense": 7.83, "flag": 18.5, "vbn": 22.53}
 SENSE_TIES = {"vss": 11.44}
 SCHMITT_TIES = {"vss": 27.5, "vdda": 18.6}
 EXITS = {"sleep": (0.35, 8.9), "flagb": (0.9, 9.45), "flag": (1.45, 10.0)}
