@@ -52,7 +52,7 @@ cpeak peak 0 5f
 .control
 set num_threads=1
 save v(vdda) v(in) v(out) v(ready) v(peak) v(xdut.pf) v(xdut.xanalog.hold) v(xdut.xanalog.xcore_x) v(xdut.xanalog.xcore_xota_nl) i(vdda) i(vibias)
-tran 2n $&tstop 0 10n
+tran 2n $&tstop 0 8n
 
 meas tran t_ready when v(ready) = 0.6 rise=1
 meas tran t_ready2 when v(ready) = 0.6 rise=2

@@ -51,7 +51,7 @@ cpeak peak 0 5f
 .control
 set num_threads=1
 save v(wake) v(ready) v(peak) v(xdut.pf) v(in) v(xdut.xanalog.hold) v(xdut.xanalog.xcore_vbn) v(out)
-tran 2n $&tstop 0 10n
+tran 2n $&tstop 0 8n
 
 * wake-up
 meas tran t_wake when v(wake) = 0.6 rise=1

@@ -3,7 +3,7 @@
 * CHARGE SENSE
 * chg rises while the copy of the rectifier current exceeds the sink, and the sink alone pulls it
 * back below the comparator's reference, so the clamp sets how far it has to fall.
-xmp_copy chg x vdda vdda sg13_hv_pmos w=0.4u l=2u   $ 0.40, 0.45 and 0.37 of the charging current at 40 nA (typical, slow, fast), about twice W/L because it is narrow; 2.0 to 2.9 fF of gate on x
+xmp_copy chg x vdda vdda sg13_hv_pmos w=0.4u l=1.6u   $ at L=2 it took 0.40, 0.45 and 0.37 of the charging current (typical, slow, fast) and missed 50 mV at fast on the extract; L=1.6 takes about a quarter more and less gate on x
 xmn_sink chg vbn vss vss sg13_hv_nmos w=0.6u l=24u   $ W/L 1/267 of a 4 uA bias unit (20/3), 15 nA by W/L, 11.5 to 14.5 nA simulated
 xmp_clamp vss vss chg vdda sg13_hv_pmos w=0.3u l=0.5u   $ n-well on vdda: the body effect puts its knee at 1.06 to 1.22 V (0.2 nA) and 1.20 to 1.31 V (15 nA) with a 0.15 um2 gate
 xmn_rst chg rst vss vss sg13_hv_nmos w=0.3u l=0.5u   $ 180 uA/um at VGS 2.0 (nmos slow): chg at 13 mV against the copy's 2.5 uA when reset takes the whole 8 uA tail
@@ -19,7 +19,7 @@ xmp_ref vref pbias vdda vdda sg13_hv_pmos w=0.3u l=4u   $ half the current of xm
 xmp_replica vss vss vref vdda sg13_hv_pmos w=40u l=0.5u   $ 133 times the clamp's W at its L
 
 * COMPARATOR
-xmn_tail tail vbn vss vss sg13_hv_nmos w=0.6u l=5u   $ 63 to 71 nA over the corners, enough to swing sense within 40 ns
+xmn_tail tail vbn vss vss sg13_hv_nmos w=0.6u l=1.6u   $ three times the W/L of 0.6/5 (63 to 71 nA), to swing the extracted 7 fF on sense within the flag bench's latency
 xmn_chg sense chg tail vss sg13_hv_nmos w=0.5u l=0.5u   $ gm/ID 28 with the whole tail (nmos typical), 0.25 fF of gate on chg
 xmn_ref mirror vref tail vss sg13_hv_nmos w=0.5u l=0.5u   $ same point as xmn_chg
 xmp_mirror mirror mirror vdda vdda sg13_hv_pmos w=0.3u l=2u   $ 220 nA/um at L=2 (pmos typical), Vsg 0.8 V

@@ -273,6 +273,7 @@ class Mos:
     gate: str
     right: str
     fingers: int = 1
+    space: float = 0.0   # extra room after the device, to keep the row's later columns in place
 
 
 def mos(cell, device, x, edge, facing_up):
@@ -356,7 +357,7 @@ def mos_row(cell, devices, x, edge, facing_up, rail_net, rail_edge, gap=1.0):
                 via12(cell, column, terminal_y)
                 stubs.append((net, column, terminal_y))
 
-        x = activ[2] + gap + (0.55 if device.fingers == 1 and device.length < 1.5 else 0.0)
+        x = activ[2] + gap + device.space + (0.55 if device.fingers == 1 and device.length < 1.5 else 0.0)
     return stubs, x
 
 

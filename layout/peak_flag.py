@@ -22,7 +22,7 @@ ROW_GAP = 0.6         # deepest Activ to its strap
 # A short gate's contact is led out past its right strip, so a device gated by chg or sense has a
 # quiet net on its right, to keep drain-to-gate coupling off those slow nodes.
 SENSE_ROWS = (
-    [Mos("xmp_copy", "pmosHV", 0.4, 2.0, "chg", "x", "vdda"),
+    [Mos("xmp_copy", "pmosHV", 0.4, 1.6, "chg", "x", "vdda", space=0.4),
      Mos("xmp_asleep", "pmosHV", 0.3, 0.5, "sense", "sleepb", "vdda"),
      Mos("xmp_clamp", "pmosHV", 0.3, 0.5, "chg", "vss", "vss")],
     [Mos("xmp_sleepb", "pmosHV", 0.3, 0.5, "vdda", "sleep", "sleepb"),
@@ -38,7 +38,7 @@ COPY_X = 4.0
 
 SCHMITT_ROWS = (
     [Mos("xmn_ref", "nmosHV", 0.5, 0.5, "mirror", "vref", "tail"),
-     Mos("xmn_tail", "nmosHV", 0.6, 5.0, "tail", "vbn", "vss"),
+     Mos("xmn_tail", "nmosHV", 0.6, 1.6, "tail", "vbn", "vss", space=3.4),
      Mos("xmn_lower", "nmosHV", 0.3, 0.5, "lower", "sense", "vss"),
      Mos("xmn_output", "nmosHV", 0.3, 0.5, "flag", "sense", "lower"),
      Mos("xmn_feedback", "nmosHV", 0.3, 2.0, "lower", "flag", "vdda"),
