@@ -19,10 +19,11 @@ icharge hold 0 150n
 xcore vdda 0 ibias vbase in fb hold out sleep sleepb rst flag flagb core
 xadc out 0 adc_load
 
+.csparam half = {vdd / 2}
+
 .control
 set num_threads=1
 dc icharge 150n 0 -0.5n
-let half = vdd / 2
-meas dc threshold when v(flag) = half fall=1
+meas dc threshold when v(flag) = $&half fall=1
 echo "flag threshold $&threshold"
 .endc

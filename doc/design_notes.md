@@ -95,6 +95,34 @@ a scratch deck (called standalone below), unless marked extracted.
 - **A failed measure voids the fault run.** A `.meas when` that finds no crossing, as with the
   sink open, voids the run, so the fault would show as a crash rather than a catch. The flag bench
   reads crossings from vectors and prints a measured figure, or a bound, instead.
+- **The drawn flag missed small pulses.** On the first drawn flag the extraction put 5.4 fF on chg
+  and 7.2 fF of wiring on the comparator's output sense, which spans both row pairs of the cell.
+  The flag bench on the extracted analog path missed the 50 mV pulse at every corner and read
+  244 to 271 ns for the others (schematic: 30 to 124 ns). With capacitors added to the schematic,
+  3 fF more on sense still flagged every pulse and 6 fF missed 50 mV. The comparator's tail went
+  from 0.6/5 to 0.6/1.6, which fixed typical and slow (89 to 161 ns) but left 30 and 50 mV
+  unflagged at fast. The copy went from 0.4/2 to 0.4/1.6, which takes about a quarter more of the
+  charging current: every pulse is then flagged at every corner, 96 to 159 ns after the peak
+  (`signoff sim signoff/peakhold.toml flag --corner typical,slow,fast`, extracted). Both devices
+  keep their drawn columns, so the cell's tracks and links did not move. chg's C·ΔV/I is then
+  88, 92 and 104 ns at typical, slow and fast (extracted), just over the 100 ns of the plan at
+  fast.
+- **The copy loads x by more than its budget.** With the flag beside the rectifier, the extracted
+  x carries about 4 fF more than before the flag (C_x 35.2 to 35.7 fF against 31.0 to 31.6 fF,
+  loop bench at the three corners), against 3 fF planned: about 2 fF of the copy's gate and
+  2.25 fF of wire, since the copy sits about 18 um of wire from the diode and the flag's NMOS
+  cannot share the rectifier's n-well. The phase margin stays at 53.9 deg or more at every corner
+  against 45.
+- **Drawing the flag.** The first placements shorted the flag's VSS drop to the reset switch's
+  hold riser, and a Metal4 link between the flag's channels to that drop; both were moved. The
+  kit's thin-oxide PMOS PCell has more than two Metal1 shapes, so giving nets to strips in turn put
+  pf on the VDDL rail; single-finger devices now use the outer strips only. Inside the thick-oxide
+  marker the n-well must enclose a tap by more than 0.45 um (NW.e1), so the taps sit 0.65 um
+  inside. Via landings of 0.4 um on a 0.55 um pitch failed M2.b; they are single cuts with 0.29 um
+  landings. Abutting the flag's VDDA strap to the follower's fails NBL.b and TGO.b against the
+  isolbox, so the flag sits 0.3 um above it. chg first ran beside the sleep track (1.6 of its
+  5.1 fF), and vref beside switching tracks (about 1 fF); chg now runs beside a short VSS track
+  and vref between the VSS and VDDA tracks.
 - **The gate netlist grew by half on the first cut.** An up-counter with a separate blanking
   reload and a rearm count came to 109 cells and 1180 transistors, against 64 and 796 before
   PEAK. One down-counter that loads each state's length on entry and stops at zero, a fourth pf
