@@ -1,3 +1,4 @@
+import math
 import shutil
 import subprocess
 import sys
@@ -496,3 +497,46 @@ def test_held_with_a_damaged_log_fails(tmp_path, damage):
     log.write_text(damage(log.read_text()))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.held_block(run)
+
+
+def test_pulse_peaks_found_in_order():
+    times = [k * 0.1 for k in range(40)]
+    inputs = [1.3] * 40
+    inputs[5:9] = [1.33, 1.35, 1.34, 1.31]
+    inputs[20:26] = [1.6, 2.0, 2.3, 2.2, 1.9, 1.4]
+    assert datasheet.pulse_peaks(times, inputs) == [pytest.approx(0.6), pytest.approx(2.2)]
+
+
+def test_pulse_peaks_ignore_a_step_below_the_margin():
+    times = [k * 0.1 for k in range(10)]
+    assert datasheet.pulse_peaks(times, [1.3, 1.31, 1.315, 1.3] + [1.3] * 6) == []
+
+
+def peak_run(tmp_path, latency="0.3", error="0.2"):
+    run = tmp_path / "run"
+    for corner in ["typical", "slow", "fast"]:
+        folder = run / "spec" / "function" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* The cells of bench function\n* analog, extracted by Magic\n")
+        (folder / "run.log").write_text("".join(f"peak_latency_us = {latency}\n" for _ in range(3))
+                                        + "".join(f"peak_hold_error_mv = {error}\n" for _ in range(3)))
+    times = [k * 20e-9 for k in range(600)]
+    rows = ["time v(in) v(xdut.xanalog.hold) v(out) v(xdut.pf) v(peak)"]
+    for t in times:
+        pulse = 0.05 * math.exp(-((t - 3e-6) / 0.5e-6) ** 2) + 1.0 * math.exp(-((t - 9e-6) / 0.5e-6) ** 2)
+        rows.append(f"{t:.6e} {1.3 + pulse:.6f} 1.3 0.6 0 0")
+    (run / "spec" / "function" / "typical" / "function_waves.txt").write_text("\n".join(rows) + "\n")
+    return run
+
+
+def test_peak_block_quotes_the_function_figures(tmp_path):
+    text = datasheet.peak_block(peak_run(tmp_path), tmp_path)
+    assert "PEAK rises 0.3 us after the input's peak" in text
+    assert "within 0.2 mV of OUT 2.5 us after the peak" in text
+    assert (tmp_path / "peak.png").exists()
+
+
+@pytest.mark.parametrize("latency, error", [("-0.1", "0.2"), ("0.3", "nan"), ("soon", "0.2")])
+def test_peak_block_with_a_bad_figure_fails(tmp_path, latency, error):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.peak_block(peak_run(tmp_path, latency, error), tmp_path)
