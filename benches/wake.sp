@@ -16,7 +16,7 @@
 * both captures read 2.5 us after their input peaks, where the ADC reads
 .param tread1 = {tready1 + tpk + 2.5u} tread2 = {tready2 + tpk + 2.5u}
 .param tstop = {tread2 + 50n}
-.csparam tread1 = {tread1} tread2 = {tread2} tstop = {tstop} tclear = {tclear} tready1 = {tready1} tready2 = {tready2}
+.csparam tread1 = {tread1} tread2 = {tread2} tstop = {tstop} tclear = {tclear} tready1 = {tready1} tready2 = {tready2} tpk = {tpk}
 
 * SUPPLIES
 vdda vdda 0 {vdd}
