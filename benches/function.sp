@@ -49,10 +49,17 @@ xadc out 0 adc_load
 cready ready 0 5f
 cpeak peak 0 5f
 
+* STEP CAP
+* The kit's PSP has no Newton limiting, so a long trial step across a clock edge can end the run
+* with "timestep too small" (design notes). These caps are the ones with which the run goes through
+* at each corner: 8 ns stopped at 3.0 V (slow), 6 ns does not.
+.param step_cap = {vdd < 3.15 ? 6e-9 : 8e-9}
+.csparam step_cap = {step_cap}
+
 .control
 set num_threads=1
 save v(vdda) v(in) v(out) v(ready) v(peak) v(xdut.pf) v(xdut.xanalog.hold) v(xdut.xanalog.xcore_x) v(xdut.xanalog.xcore_xota_nl) i(vdda) i(vibias)
-tran 2n $&tstop 0 8n
+tran 2n $&tstop 0 $&step_cap
 
 meas tran t_ready when v(ready) = 0.6 rise=1
 meas tran t_ready2 when v(ready) = 0.6 rise=2

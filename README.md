@@ -91,9 +91,11 @@ Both drawn cells pass the kit's DRC and LVS. Five planted faults are caught:
 | ready_count_short | SETTLE one cycle short in the RTL | logic_bench row |
 | flag_sink_open | the peak flag's sink drain drawn on VSS instead of chg, schematic and layout | pf_latency row, at every corner |
 
-The crossings of the ranges and the armed level over 10 ms are recorded in doc/corners.md. What is
-not met or not built is listed in signoff/pending, which CI prints: the isolbox junction that the
-extraction cannot carry, and the armed_drift row of DR2, which is out of reach.
+The crossings of the ranges and the armed level over 10 ms are recorded in doc/corners.md, from
+runs made before the peak flag was added. What is not met or not built is listed in
+signoff/pending, which CI prints: the isolbox junction that the extraction cannot carry, the
+armed_drift row of DR2, which is out of reach, the held value at PEAK at the fast corner, and two
+figures of the peak flag's plan (its load on x and chg's fall time at fast) that no row judges.
 
 ## Quick start
 

@@ -3,7 +3,9 @@
 The specification's corners (typical, slow and fast) are judged in CI by `signoff run`. Before
 calling them closed we ran each block's shortest bench once at the crossings of the
 specification's ranges, outside CI. The crossing corners are defined in records/crossings.toml,
-which includes signoff/peakhold.toml and adds four corners:
+which includes signoff/peakhold.toml and adds four corners (the figures below are
+from runs made before the peak flag was added to the core and the sequencer, and are not rerun
+with it yet):
 
 | Corner | Process | VDDA | Temperature | Passives | VDDL |
 |---|---|---|---|---|---|

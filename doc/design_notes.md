@@ -226,6 +226,17 @@ a scratch deck (called standalone below), unless marked extracted.
   `... wake`, extracted analog). ngspice is deterministic, so a deck that runs through runs through
   again, but any change to the whole-circuit netlist or stimulus can move a stop into a run. The
   100 pA current tolerance and the 10 TOhm shunts are kept.
+- **Stops came back with the larger sequencer.** With PEAK the gate netlist grew from 796 to 1066
+  transistors (21 flip-flops against 16), and the whole-circuit decks stopped again with
+  "timestep too small" at clock edges: on the schematic at 2.325, 2.375 and 7.675 us, and on the
+  extracted path at slow at 3.025 us (function) and 8.525 us (wake), with a 10 ns and then an
+  8 ns step cap. The transient iteration limit (itl4 of 3, 5, 20 and 100) left the slow stop at
+  3.025 us exactly where it was, so the first Newton iterate of that step already fails; rshunt of
+  1e11 and 1e10 moved it earlier. Step caps run once at slow on the full decks: function 6 ns
+  through, 7 ns stopped at 12.4 us, 9 ns at 8.2 us; wake 6 ns through, 7 ns stopped at 8.6 us,
+  9 ns at 1.2 us. The decks now cap the step at 8 ns, with which typical and fast run through,
+  and at 6 ns at a 3.0 V supply. That is a choice of numerics, not of the circuit, and any change
+  to the netlist can move a stop into a run again.
 - **Operating points by transient fallback.** signoff noted that the linearity and offset
   benches reached their operating point only through ngspice's transient fallback. At the slow
   corner the macro started asleep, with the loop unbiased and x, nl and tail undefined, and every
