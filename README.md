@@ -87,7 +87,7 @@ Both drawn cells pass the kit's DRC and LVS. Five planted faults are caught:
 |---|---|---|
 | rst_shifter_weak | the rst shifter's pull-down drawn too weak, schematic and layout | feedthrough row, at typical and slow |
 | replica_short | the bleed's off replica drawn at 0.4 um in place of 2 um, schematic and layout | model_droop row, on the model's fitted leakage |
-| tie_short | substrate ties drawn too short | layout/rules.py (LU.b), core configuration |
+| tie_ntap | the n-well tie PCell placed where the substrate ties of the bias unit and follower belong | layout/rules.py (LU.b), core configuration |
 | ready_count_short | SETTLE one cycle short in the RTL | logic_bench row |
 | flag_sink_open | the peak flag's sink drain drawn on VSS instead of chg, schematic and layout | pf_latency row, at every corner |
 

@@ -113,6 +113,14 @@ a scratch deck (called standalone below), unless marked extracted.
   2.25 fF of wire, since the copy sits about 18 um of wire from the diode and the flag's NMOS
   cannot share the rectifier's n-well. The phase margin stays at 53.9 deg or more at every corner
   against 45.
+- **The layout fault stopped failing.** The planted tie_short drew each substrate tie of the bias
+  unit and the follower as a square at the foot of its column. With the flag drawn above the
+  follower, the flag's own ties came within reach of the follower's top ends, and the worst LU.b
+  distance of the faulted core fell from 21.0 to 17.2 um, so `make rules` found nothing and the
+  clean-clone run failed the core's fault check. The design is not the worse for it, so the fault
+  was changed: tie_ntap places the kit's n-well tie where the substrate tie belongs, which leaves
+  four N+ areas up to 36.4 um from a tie. A square tie at the top of the column instead of the
+  foot left only 20.02 um and was not taken.
 - **Drawing the flag.** The first placements shorted the flag's VSS drop to the reset switch's
   hold riser, and a Metal4 link between the flag's channels to that drop; both were moved. The
   kit's thin-oxide PMOS PCell has more than two Metal1 shapes, so giving nets to strips in turn put
