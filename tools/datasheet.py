@@ -996,18 +996,7 @@ PEAK_WAVES = ["v(in)", "v(xdut.xanalog.hold)", "v(out)", "v(xdut.pf)", "v(peak)"
 
 def pulse_peaks(times, inputs, above=0.02):
     """Time of the highest point of each run of IN more than `above` over its first value."""
-    base = inputs[0]
-    peaks, best = [], None
-    for t, v in zip(times, inputs):
-        if v > base + above:
-            if best is None or v > best[1]:
-                best = (t, v)
-        elif best is not None:
-            peaks.append(best[0])
-            best = None
-    if best is not None:
-        peaks.append(best[0])
-    return peaks
+    return input_peaks(times, inputs, inputs[0] + above)
 
 
 def plot_peak(run, path, corner="typical"):
