@@ -131,6 +131,11 @@ a scratch deck (called standalone below), unless marked extracted.
   isolbox, so the flag sits 0.3 um above it. chg first ran beside the sleep track (1.6 of its
   5.1 fF), and vref beside switching tracks (about 1 fF); chg now runs beside a short VSS track
   and vref between the VSS and VDDA tracks.
+- **Offset sigma moved with the flag.** The offset row over its 30 fixed seeds read 2.19 to 2.20 mV
+  before the flag and 2.72 to 2.76 mV with it (clean-clone runs, extracted analog path), within
+  the 4 mV limit. The flag adds devices to the netlist, so each fixed seed now draws different
+  mismatch for the devices already there; whether the rise is that resampling or a real share of
+  the flag (the copy and the comparator hang on x and vbn) is not analysed yet.
 - **The gate netlist grew by half on the first cut.** An up-counter with a separate blanking
   reload and a rearm count came to 109 cells and 1180 transistors, against 64 and 796 before
   PEAK. One down-counter that loads each state's length on entry and stops at zero, a fourth pf
