@@ -9,32 +9,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+import inl  # noqa: E402
+
 ANALOG = [("v(in)", "IN"), ("v(xdut.xanalog.hold)", "hold"), ("v(out)", "OUT")]
 LOGIC = [("v(ready)", "READY"), ("v(xdut.pf)", "pf"), ("v(peak)", "PEAK")]
-
-
-def read_wrdata(path, names):
-    """Named columns of a wrdata file with one scale and a header line."""
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    if not lines:
-        raise ValueError(f"{path}: empty")
-    header = lines[0].split()
-    missing = [name for name in ["time"] + names if name not in header]
-    if missing:
-        raise ValueError(f"{path}: no column {', '.join(missing)}")
-    columns = {name: [] for name in ["time"] + names}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise ValueError(f"{path}:{number}: expected {len(header)} columns, got {len(fields)}")
-        for name in columns:
-            columns[name].append(float(fields[header.index(name)]))
-    if not columns["time"]:
-        raise ValueError(f"{path}: no samples")
-    return columns
 
 
 def main():
@@ -42,7 +20,7 @@ def main():
     parser.add_argument("waves")
     parser.add_argument("png")
     args = parser.parse_args()
-    waves = read_wrdata(args.waves, [name for name, _ in ANALOG + LOGIC])
+    waves = inl.read_waves(args.waves, [name for name, _ in ANALOG + LOGIC])
     micro = [t * 1e6 for t in waves["time"]]
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5),
