@@ -363,3 +363,9 @@ repeated here; they are in the results table of the README and the datasheet.
      - Planted faults aim at short analog-only benches, and one lengthened run is timed
        before the rest.
      - CI time of the clean-clone run
+   * - R24
+     - A sampling capacitor connected discharged to OUT at PEAK's rise left hold high; the
+       documents never said how the ADC may connect.
+     - major
+     - README and datasheet say how the ADC's input may sample OUT.
+     - no bench; documents only

@@ -64,6 +64,13 @@ over, so a conversion started on PEAK never reads a moving OUT; a controller tha
 may discard that event. After a CLEAR, READY rises no earlier than 2.2 us after PEAK rose, so the
 pulse's tail has returned to the baseline before hold is released.
 
+The ADC's 2 pF input must stay connected to OUT through the capture and hold its sample (open its
+sampling switch) at PEAK's rise. A sampling capacitor that is connected discharged at PEAK's rise
+pulls OUT down and, through the follower's gate, hold below IN while IN is still near its peak; the
+loop charges hold back to IN, hold is left above the captured peak once OUT recovers, and the
+integral error then fails its limit at the fast corner. OUT falls only as fast as the follower's 8
+uA sink discharges the load, so a capacitor connected from a higher level needs time to settle.
+
 The flag's comparator and the down-shifter draw from VDDA and VDDL only while the macro is awake.
 The rows of power and wake-up, before the flag (clean-clone run of the macro without it) and with
 it (the run of the results table), extracted analog path:
@@ -276,8 +283,9 @@ extraction of core. The sequencer is not drawn, so the function and wake benches
 netlist as schematic transistors beside the extracted analog path. The offset and mismatch droop
 rows take 30 fixed seeds. The model bench compares the Verilog-A model with the transistors at the
 typical corner, the logic bench runs the RTL and the gate netlist in Icarus, and the flow rows come
-from the routed sequencer. No row uses the reset_lift bench, so `signoff run` leaves it out, and
-`make datasheet` runs it at the three corners before reading it.
+from the routed sequencer. The benches load OUT with a static 2 pF cap_cmim, the ADC's input,
+connected from the start of each run to its end. No row uses the reset_lift bench, so `signoff
+run` leaves it out, and `make datasheet` runs it at the three corners before reading it.
 
 The curves are drawn from the waves and logs that the same runs leave in their folders, and a
 caption names the run that a curve comes from. The capture error of the transistors is hold minus
