@@ -68,8 +68,8 @@ The ADC's 2 pF input must stay connected to OUT through the capture and hold its
 sampling switch) at PEAK's rise. A sampling capacitor that is connected discharged at PEAK's rise
 pulls OUT down and, through the follower's gate, hold below IN while IN is still near its peak; the
 loop charges hold back to IN, hold is left above the captured peak once OUT recovers, and the
-integral error then fails its limit at the fast corner. OUT falls only as fast as the follower's 8
-uA sink discharges the load, so a capacitor connected from a higher level needs time to settle.
+integral error then fails its limit at the fast corner. OUT falls only as fast as the follower's
+8 uA sink discharges the load, so a capacitor connected from a higher level needs time to settle.
 
 The flag's comparator and the down-shifter draw from VDDA and VDDL only while the macro is awake.
 The rows of power and wake-up, before the flag (clean-clone run of the macro without it) and with

@@ -258,6 +258,14 @@ a scratch deck (called standalone below), unless marked extracted.
   linearity --corner slow` and `... offset --corner slow`).
   The powerup bench, whose supplies all start at 0, showed the same note in the whole run; it now
   starts from every node at 0 (uic), as a chip does, and its rows hold at every corner.
+- **Whole-circuit runs past the 30-minute time-out.** A clean-clone `.ci/run` on an 8-core machine
+  stopped the function deck at fast after signoff's default 30 minutes, while function took 1740 to
+  1750 s at typical and slow beside the other benches and wake 1355 to 1407 s. Cause: run time
+  alone; the deck was unchanged since the last signed run, it ran through alone in 1530 s
+  (`signoff sim signoff/peakhold.toml function --corner fast`) with that run's figures, and the typical
+  figures of the stopped run matched it exactly. Fix: the function and wake benches may run 60
+  minutes each (minutes = 60 in signoff/peakhold.toml). The next clean-clone .ci/run exited 0 in 1937 s,
+  with function runs of 1552 to 1599 s and wake runs of 1232 to 1280 s.
 
 ## Measurement code and build
 
